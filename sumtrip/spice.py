@@ -1,0 +1,60 @@
+"""Running ngspice and reading what it writes."""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, or wrote something that can't be read."""
+
+
+def run(deck_path, workdir, timeout=1800):
+    """Run one deck in batch mode; returns its standard output."""
+    done = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, capture_output=True,
+                          text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    with open(deck_path + ".log", "w") as handle:
+        handle.write(log)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode} on {deck_path}:\n{log[-2000:]}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise SpiceError(f"ngspice reported '{line.strip()}' on {deck_path}")
+    return log
+
+
+def figures(text, names):
+    """Values printed as 'name = number'; every name asked for must be there exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SpiceError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file (time, v1, time, v2, ...) by the names given."""
+    if not os.path.isfile(path):
+        raise SpiceError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"{path} is garbled: {error}") from error
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SpiceError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
