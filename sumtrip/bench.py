@@ -1,0 +1,298 @@
+"""Whole-macro runs for the command benches: one ngspice session, many transients."""
+
+import glob
+import os
+import queue
+import subprocess
+import threading
+
+import numpy as np
+
+from . import measure
+from .spice import SpiceError, read_wrdata
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+COSIM = os.path.join(ROOT, "build", "cosim", "trim_cosim.so")
+TARGET = 1.560
+RAIL = 1.56
+PERIOD = 1e-6
+HOLD = 20e-6
+LEAF_CELLS = ("sumtrip_bgr", "sumtrip_bias", "sumtrip_div", "sumtrip_cmp", "sumtrip_rdy", "sumtrip_dgl")
+
+# standalone corners, as the sign-off defines them
+CORNERS = {
+    "tt": ("tt", 1.8, 27.0),
+    "ss_cold": ("ss", 1.62, -40.0),
+    "ff_hot": ("ff", 1.98, 125.0),
+}
+
+
+class Setting:
+    """Where the models and cells come from, and the corner of the run."""
+
+    def __init__(self, header, netlist, workdir, corner, temp, vdd):
+        self.header = header
+        self.netlist = netlist
+        self.workdir = workdir
+        self.corner = corner
+        self.temp = temp
+        self.vdd = vdd
+
+    @classmethod
+    def from_environment(cls, default_workdir):
+        """Sign-off's header and netlist when it runs us, else our own for the tt corner."""
+        if "SIGNOFF_HEADER" in os.environ:
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+                if not os.environ.get(name):
+                    raise SpiceError(f"{name} is not set")
+            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                       os.environ["SIGNOFF_DIR"], os.environ.get("SIGNOFF_CORNER", "?"),
+                       float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        return cls.standalone(os.environ.get("CORNER", "tt"), default_workdir,
+                              os.environ.get("TEMP"))
+
+    @classmethod
+    def standalone(cls, corner, workdir, temp=None):
+        if corner not in CORNERS:
+            raise SpiceError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+        process, vdd, corner_temp = CORNERS[corner]
+        temp = corner_temp if temp in (None, "") else float(temp)
+        library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                               "libs.tech", "combined", "sky130.lib.spice")
+        if not os.path.isfile(library):
+            raise SpiceError(f"model library {library} not found")
+        os.makedirs(workdir, exist_ok=True)
+        header = os.path.join(workdir, "header.spice")
+        with open(header, "w") as handle:
+            handle.write(f"* {corner}\n.lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n")
+        netlist = os.path.join(workdir, "cells.spice")
+        with open(netlist, "w") as handle:
+            for cell in LEAF_CELLS:
+                path = os.path.join(ROOT, "cells", f"{cell}.sp")
+                if not os.path.isfile(path):
+                    raise SpiceError(f"cell {path} is missing")
+                handle.write(f".include {path}\n")
+        return cls(header, netlist, workdir, corner, temp, vdd)
+
+
+class Session:
+    """ngspice in pipe mode, so the models load once for a whole search."""
+
+    def __init__(self, deck, workdir, log_name="session.log"):
+        if not os.path.isfile(deck):
+            raise SpiceError(f"{deck} was not written")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.log = open(os.path.join(workdir, log_name), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        bufsize=1, env=environment)
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.count = 0
+        self.command("set num_threads=1")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        """Runs commands and returns what ngspice printed; an error line raises."""
+        self.count += 1
+        marker = f"@@end{self.count}@@"
+        self.process.stdin.write(text.rstrip("\n") + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        printed = []
+        while True:
+            line = self.lines.get()
+            if line is None:
+                self.log.write("".join(printed))
+                self.log.flush()
+                raise SpiceError(f"ngspice stopped during: {text.splitlines()[0]}\n{''.join(printed[-20:])}")
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        output = "".join(printed)
+        self.log.write(output)
+        self.log.flush()
+        for line in printed:
+            lowered = line.lower()
+            if "error" in lowered or "fatal" in lowered or "timestep too small" in lowered:
+                raise SpiceError(f"ngspice reported '{line.strip()}' during: {text.splitlines()[0]}")
+        return output
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+SAVED = ["vdd", "resetb", "ok", "tm", "tck", "tdo", "done", "preset", "sar4", "sar3", "sar2", "sar1", "sar0"]
+
+
+def macro_deck(setting, name):
+    """The macro with its pins driven as a tester would, written to the run folder."""
+    if not os.path.isfile(COSIM):
+        raise SpiceError(f"{COSIM} is missing (make cosim)")
+    trim_pins = "\n".join(
+        f"Bbit{bit} tset{bit} 0 v = v(vdd) * v(code{bit})\n"
+        f"Vcode{bit} code{bit} 0 dc 0\n"
+        f"Rtrim{bit} tset{bit} trim{bit} 10k" for bit in range(5))
+    text = f"""* sumtrip macro, {name}
+.include {setting.header}
+.include {setting.netlist}
+.include {os.path.join(ROOT, 'cells', 'sumtrip_ana.sp')}
+
+* supply through the tester's source resistance
+Vlevel vlevel 0 dc 1.8
+Vstep vsrc vlevel pwl(0 0 1 0)
+Rsup vsrc vdd 1
+
+Xdut vdd 0 resetb trim4 trim3 trim2 trim1 trim0 tm tck sar4 sar3 sar2 sar1 sar0 preset ok sumtrip_ana
+Cload resetb 0 2p
+
+* static trim pins at VDD level, set by Vcode
+{trim_pins}
+
+* test pins through 1 kohm with 10 ns edges
+Vtm tmset 0 dc 0
+Rtm tmset tm 1k
+Vtck tckset 0 dc 0
+Rtck tckset tck 1k
+
+* trim logic
+aadc [tm tck ok] [dtm dtck dok] adc
+.model adc adc_bridge(in_low=0.6 in_high=0.9)
+acos [dtm dtck dok] [d7 d6 d5 d4 d3 d2 d1 d0] cosim
+.model cosim d_cosim simulation="{COSIM}"
+adac [d7 d6 d5 d4 d3 d2 d1 d0] [done tdo preset sar4 sar3 sar2 sar1 sar0] dac
+.model dac dac_bridge(out_low=0 out_high={RAIL} t_rise=10n t_fall=10n)
+Rdone done 0 1meg
+Rtdo tdo 0 1meg
+
+.save {' '.join(f'v({node})' for node in SAVED)}
+.end
+"""
+    path = os.path.join(setting.workdir, f"{name}.cir")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+class Macro:
+    """A session on the macro deck, with the runs that the benches are made of."""
+
+    def __init__(self, setting, name):
+        self.setting = setting
+        self.session = Session(macro_deck(setting, name), setting.workdir, f"{name}.log")
+        self.runs = 0
+
+    def close(self):
+        self.session.close()
+
+    def set_code(self, code):
+        lines = [f"alter vcode{bit} dc = {(code >> bit) & 1}" for bit in range(5)]
+        self.session.command("\n".join(lines))
+
+    def transient(self, stop, step=10e-9):
+        """One transient; returns the saved waveforms."""
+        self.runs += 1
+        data = os.path.join(self.setting.workdir, "wave.dat")
+        if os.path.exists(data):
+            os.remove(data)
+        self.session.command(f"tran {step:g} {stop:g}\n"
+                             f"wrdata {data} {' '.join(f'v({node})' for node in SAVED)}")
+        wave = read_wrdata(data, SAVED)
+        os.remove(data)
+        return wave
+
+    def supply(self, start, points, resistance=1.0):
+        """VDD as a start level plus a PWL offset."""
+        pairs = " ".join(f"{time:g} {value - start:.6f}" for time, value in points)
+        self.session.command(f"alter vlevel dc = {start:.6f}\nalter rsup = {resistance:g}\n"
+                             f"alter @vstep[pwl] = [ {pairs} ]")
+
+    def test_pins(self, tm_rise=None, clock_start=None):
+        if tm_rise is None:
+            self.session.command("alter @vtm[pwl] = [ 0 0 1 0 ]\nalter @vtck[pulse] = [ 0 0 0 10n 10n 490n 1u ]")
+            return
+        self.session.command(f"alter @vtm[pwl] = [ 0 0 {tm_rise:g} 0 {tm_rise + 10e-9:g} {RAIL} ]\n"
+                             f"alter @vtck[pulse] = [ 0 {RAIL} {clock_start:g} 10n 10n 490n 1u ]")
+
+    def tripped(self, level, hold=HOLD):
+        """Held at a level from well above, with TM low: is RESETB asserted at the end?"""
+        start = level + 0.1
+        self.test_pins()
+        self.supply(start, [(0, start), (1e-6, start), (2e-6, level)])
+        wave = self.transient(2e-6 + hold)
+        end = wave["time"][-1]
+        vdd = measure.level_at(wave["time"], wave["vdd"], end)
+        if measure.level_at(wave["time"], wave["resetb"], 1e-6) < 0.5 * vdd:
+            raise SpiceError(f"RESETB not high before the step to {level:.4f} V")
+        return measure.level_at(wave["time"], wave["resetb"], end) < 0.5 * vdd
+
+    def falling_threshold(self, code, low, high, resolution=0.2e-3):
+        """Falling threshold of one code at rest, bisected between two levels."""
+        self.set_code(code)
+        return measure.bisect_threshold(self.tripped, low, high, resolution)
+
+    def rough_thresholds(self, codes):
+        """Falling threshold of each code from a DC sweep downward, to 1 mV."""
+        found = {}
+        for code in codes:
+            self.set_code(code)
+            self.test_pins()
+            self.supply(1.8, [(0, 0), (1, 0)])
+            data = os.path.join(self.setting.workdir, "sweep.dat")
+            self.session.command(f"dc vlevel 1.70 1.40 -1m\nwrdata {data} v(ok) v(vdd)")
+            sweep = np.loadtxt(data, ndmin=2)
+            ok, vdd = sweep[:, 1], sweep[:, 3]
+            low = np.nonzero(ok < 0.5 * vdd)[0]
+            if len(low) == 0 or low[0] == 0:
+                raise SpiceError(f"code {code}: OK does not fall once in the sweep")
+            found[code] = float(vdd[low[0] - 1])
+        return found
+
+    def search(self, level=TARGET, resistance=100.0):
+        """The trim logic's search with VDD held at a level through the tester's resistance."""
+        tm_rise, clock_start = 5e-6, 6e-6
+        self.set_code(0)
+        self.supply(1.8, [(0, 1.8), (1e-6, 1.8), (3e-6, level)], resistance)
+        self.test_pins(tm_rise, clock_start)
+        wave = self.transient(clock_start + 33 * PERIOD)
+        time = wave["time"]
+        vdd = measure.level_at(time, wave["vdd"], time[-1])
+        edges = measure.crossings(time, wave["tck"], 0.5 * RAIL, "rise")
+        tm_up = measure.first_crossing(time, wave["tm"], 0.5 * RAIL, "rise")
+        done = measure.first_crossing(time, wave["done"], 0.5 * RAIL, "rise")
+        cycles = int(np.count_nonzero((edges > tm_up) & (edges < done)))
+        first_edge = edges[edges < done][-5]
+        serial = measure.serial_code(time, wave["tdo"], wave["tck"], RAIL, first_edge)
+        parallel = measure.parallel_code(
+            [measure.level_at(time, wave[f"sar{bit}"], time[-1]) for bit in (4, 3, 2, 1, 0)], 2 * RAIL)
+        if serial != parallel:
+            raise SpiceError(f"TDO gave {serial}, SAR holds {parallel}")
+        decisions = decision_times(time, wave)
+        return {"code": serial, "cycles": cycles, "vdd": vdd, "decision_us": decisions}
+
+
+def decision_times(time, wave):
+    """Longest time from PRESET falling to OK falling, over the trials in which OK fell."""
+    falls = measure.crossings(time, wave["preset"], 0.5 * RAIL, "fall")
+    longest = 0.0
+    for start in falls:
+        window = measure.crossings(time, wave["ok"], 0.5 * RAIL, "fall")
+        window = window[(window > start) & (window < start + 4 * PERIOD)]
+        if len(window):
+            longest = max(longest, window[0] - start)
+    return longest * 1e6
+
+
+def cleanup(workdir):
+    for path in glob.glob(os.path.join(workdir, "*.dat")):
+        os.remove(path)
