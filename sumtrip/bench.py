@@ -274,7 +274,7 @@ class Macro:
         first_edge = edges[edges < done][-5]
         serial = measure.serial_code(time, wave["tdo"], wave["tck"], RAIL, first_edge)
         parallel = measure.parallel_code(
-            [measure.level_at(time, wave[f"sar{bit}"], time[-1]) for bit in (4, 3, 2, 1, 0)], 2 * RAIL)
+            [measure.level_at(time, wave[f"sar{bit}"], time[-1]) for bit in (4, 3, 2, 1, 0)], RAIL)
         if serial != parallel:
             raise SpiceError(f"TDO gave {serial}, SAR holds {parallel}")
         decisions = decision_times(time, wave)
@@ -296,3 +296,57 @@ def decision_times(time, wave):
 def cleanup(workdir):
     for path in glob.glob(os.path.join(workdir, "*.dat")):
         os.remove(path)
+
+
+def threshold_at_rest(macro, code, rough=None, window=2e-3):
+    """Falling threshold of a code: DC sweep for a start, then held steps to 0.2 mV."""
+    if rough is None:
+        rough = macro.rough_thresholds([code])[code]
+    for width in (window, 4 * window, 16 * window):
+        try:
+            return macro.falling_threshold(code, rough - width, rough + width)
+        except measure.MeasureError:
+            continue
+    raise SpiceError(f"code {code}: no trip within {16 * window * 1e3:.0f} mV of {rough:.4f} V")
+
+
+def exhaustive_best(macro, target=TARGET, nearest=4):
+    """All 32 codes from DC sweeps, the ones nearest the target again at rest."""
+    rough = macro.rough_thresholds(range(32))
+    closest = sorted(rough, key=lambda code: abs(rough[code] - target))[:nearest]
+    at_rest = {code: threshold_at_rest(macro, code, rough[code]) for code in closest}
+    thresholds = [at_rest.get(code, rough[code]) for code in range(32)]
+    return measure.best_code(thresholds, target), thresholds, at_rest
+
+
+def child_cpu_seconds():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def arguments(name):
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workdir", default=os.path.join(ROOT, "runs", name))
+    return parser.parse_args()
+
+
+def power_cycle(macro, ramp=100e-6, top=1.8, low=1.45):
+    """Ramp from an all-zero state, release, brown-out step, recovery."""
+    step = ramp + 120e-6
+    recover = step + 40e-6
+    stop = recover + 110e-6
+    macro.test_pins()
+    macro.set_code(16)
+    macro.supply(0.0, [(0, 0), (ramp, top), (step, top), (step + 1e-6, low), (recover, low),
+                       (recover + 1e-6, top)])
+    wave = macro.transient(stop, 50e-9)
+    time, vdd, resetb = wave["time"], wave["vdd"], wave["resetb"]
+    released = measure.ratio_crossing(time, resetb, vdd, 0.5, "rise")
+    asserted = measure.assert_delay(time[time <= recover], vdd[time <= recover], resetb[time <= recover],
+                                    step, hold=recover - step - 1e-6)
+    again = measure.ratio_crossing(time, resetb, vdd, 0.5, "rise", recover)
+    return {"released_us": released * 1e6, "assert_us": asserted * 1e6,
+            "release_after_brownout_us": (again - recover) * 1e6,
+            "resetb_end_v": measure.level_at(time, resetb, stop)}

@@ -1,0 +1,50 @@
+# sumtrip make targets
+
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?=
+NGSPICE_SCRIPTS ?= $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scripts
+
+COSIM := build/cosim/trim_cosim.so
+
+.PHONY: all cosim elt gmid test typ trim blocks signoff clean
+
+all: cosim
+
+# trim logic for d_cosim, built by Verilator through ngspice's vlnggen
+cosim: $(COSIM)
+
+$(COSIM): rtl/trim_cosim.v rtl/trim_sar.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/trim_cosim.v rtl/trim_sar.sv build/cosim/
+	cd build/cosim && ngspice -b $(NGSPICE_SCRIPTS)/vlnggen trim_cosim.v trim_sar.sv > vlnggen.log 2>&1
+	test -f $(COSIM)
+
+# ring NMOS menu (gdstk, Magic, netgen) and gm/ID, fT and delay tables
+elt:
+	$(PYTHON) scripts/elt_menu.py --out tables/elt.csv
+
+gmid:
+	$(PYTHON) scripts/gmid.py --menu tables/elt.csv --out tables
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole macro on transistors with the logic in the loop
+typ: cosim
+	CORNER=$(CORNER) TEMP=$(TEMP) $(PYTHON) benches/typ.py --workdir runs/typ_$(CORNER)
+
+trim: cosim
+	CORNER=$(CORNER) TEMP=$(TEMP) $(PYTHON) benches/trim.py --workdir runs/trim_$(CORNER)$(TEMP)
+
+# every block bench at one corner
+blocks:
+	for deck in benches/blocks/*.sp; do \
+		$(PYTHON) scripts/block.py $$deck --corner $(CORNER) --workdir runs/blocks_$(CORNER) || exit 1; \
+	done
+
+signoff: cosim
+	signoff run signoff/sumtrip.toml
+
+clean:
+	rm -rf build runs

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Trim search at 1.560 V through 100 ohm, beside the exhaustive best."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from sumtrip import bench, measure  # noqa: E402
+from sumtrip.spice import SpiceError  # noqa: E402
+
+
+def main():
+    args = bench.arguments("trim")
+    try:
+        setting = bench.Setting.from_environment(args.workdir)
+        macro = bench.Macro(setting, "trim")
+        try:
+            search = macro.search(bench.TARGET, resistance=100.0)
+            best, thresholds, at_rest = bench.exhaustive_best(macro)
+            found = search["code"]
+            vfall = at_rest[found] if found in at_rest else bench.threshold_at_rest(macro, found, thresholds[found])
+        finally:
+            macro.close()
+    except (SpiceError, measure.MeasureError) as error:
+        sys.exit(f"trim: {error}")
+
+    print(f"trim at {setting.corner}, {setting.temp:g} C: found code {found}, exhaustive best {best}")
+    for code in sorted(at_rest):
+        print(f"  code {code:2d} falls at {at_rest[code]:.5f} V at rest")
+    print(f"vfall_v = {vfall:.5f}")
+    print(f"code_error = {measure.code_error(found, best)}")
+    print(f"cycles = {search['cycles']}")
+    print(f"code = {found}")
+    print(f"best_code = {best}")
+    print(f"vdd_held_v = {search['vdd']:.5f}")
+    print(f"decision_us = {search['decision_us']:.3f}")
+    print(f"transients = {macro.runs}")
+    print(f"cpu_s = {bench.child_cpu_seconds():.1f}")
+    bench.cleanup(setting.workdir)
+
+
+if __name__ == "__main__":
+    main()
