@@ -28,7 +28,7 @@ def main():
           f"released {cycle['release_after_brownout_us']:.1f} us after recovery; search found code {search['code']}")
     print(f"vfall_v = {vfall:.5f}")
     print(f"code = {search['code']}")
-    print(f"release_us = {cycle['released_us']:.2f}")
+    print(f"released_at_us = {cycle['released_us']:.2f}")
     print(f"assert_us = {cycle['assert_us']:.3f}")
     print(f"cycles = {search['cycles']}")
     print(f"cpu_s = {bench.child_cpu_seconds():.1f}")

@@ -247,7 +247,7 @@ class Macro:
         for code in codes:
             self.set_code(code)
             self.test_pins()
-            self.supply(1.8, [(0, 0), (1, 0)])
+            self.supply(1.8, [(0, 1.8), (1, 1.8)])
             data = os.path.join(self.setting.workdir, "sweep.dat")
             self.session.command(f"dc vlevel 1.70 1.40 -1m\nwrdata {data} v(ok) v(vdd)")
             sweep = np.loadtxt(data, ndmin=2)
@@ -270,8 +270,14 @@ class Macro:
         edges = measure.crossings(time, wave["tck"], 0.5 * RAIL, "rise")
         tm_up = measure.first_crossing(time, wave["tm"], 0.5 * RAIL, "rise")
         done = measure.first_crossing(time, wave["done"], 0.5 * RAIL, "rise")
-        cycles = int(np.count_nonzero((edges > tm_up) & (edges < done)))
-        first_edge = edges[edges < done][-5]
+
+        # DONE rises one edge after the edge that puts the last bit on TDO
+        before_done = edges[edges < done]
+        if len(before_done) < 6:
+            raise SpiceError("too few clock edges before DONE")
+        last_bit = before_done[-2]
+        cycles = int(np.count_nonzero((edges > tm_up) & (edges <= last_bit)))
+        first_edge = before_done[-6]
         serial = measure.serial_code(time, wave["tdo"], wave["tck"], RAIL, first_edge)
         parallel = measure.parallel_code(
             [measure.level_at(time, wave[f"sar{bit}"], time[-1]) for bit in (4, 3, 2, 1, 0)], RAIL)
@@ -349,4 +355,4 @@ def power_cycle(macro, ramp=100e-6, top=1.8, low=1.45):
     again = measure.ratio_crossing(time, resetb, vdd, 0.5, "rise", recover)
     return {"released_us": released * 1e6, "assert_us": asserted * 1e6,
             "release_after_brownout_us": (again - recover) * 1e6,
-            "resetb_end_v": measure.level_at(time, resetb, stop)}
+            "resetb_end_v": float(resetb[-1])}
