@@ -13,13 +13,13 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 PROCESS = {"tt": ("tt", 27, 1.8), "ss": ("ss", -40, 1.62), "ff": ("ff", 125, 1.98)}
 
 
-def header(process, temp, vdd):
+def header(process, temp, vdd, params=()):
     library = os.path.join(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"),
                            "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.isfile(library):
         sys.exit(f"block: model library {library} not found")
     lines = [f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}",
-             ".option num_threads=1"]
+             ".option num_threads=1"] + [f".param {item}" for item in params]
     for cell in sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp"))):
         lines.append(f".include {os.path.abspath(cell)}")
     return "\n".join(lines) + "\n"
@@ -31,6 +31,7 @@ def main():
     parser.add_argument("--corner", choices=sorted(PROCESS), default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--param", action="append", default=[], help="name=value, as a row's 'at'")
     parser.add_argument("--workdir", default=os.path.join(ROOT, "runs", "blocks"))
     args = parser.parse_args()
 
@@ -39,11 +40,14 @@ def main():
     vdd = vdd if args.vdd is None else args.vdd
     with open(args.deck) as handle:
         title, *body = handle.read().splitlines(keepends=True)
+
+    # the cells and models come from here, as sign-off also drops a deck's own
+    body = [line for line in body if not line.lower().startswith((".include", ".lib"))]
     os.makedirs(args.workdir, exist_ok=True)
     name = os.path.splitext(os.path.basename(args.deck))[0]
     path = os.path.join(args.workdir, f"{name}_{args.corner}.cir")
     with open(path, "w") as handle:
-        handle.write(title + header(process, temp, vdd) + "".join(body))
+        handle.write(title + header(process, temp, vdd, args.param) + "".join(body))
     try:
         print(spice.run(path, args.workdir))
     except spice.SpiceError as error:
