@@ -26,18 +26,16 @@ Rpre preset 0 1k
 tran 20n 260u uic
 meas tran resetb_before find v(resetb) at=149u
 meas tran tlow when v(resetb)=0.145 fall=last
-meas tran resetb_high max v(resetb) from=152u to=260u
 let assert_us = (tlow - 150e-6) * 1e6
-* RESETB must be up before the step, and must not come back within the 100 us after it
+meas tran resetb_after max v(resetb) from=tlow to=260u
+* RESETB must be up before the step, and must stay down after its last fall
 if resetb_before < 1.62
   echo "brownout: RESETB was not released before the step"
   let assert_us = 1000
 end
-if resetb_high > 0.145
-  if tlow < 152e-6
-    echo "brownout: RESETB rose again after the step"
-    let assert_us = 1000
-  end
+if resetb_after > 0.15
+  echo "brownout: RESETB rose again after the step"
+  let assert_us = 1000
 end
 print assert_us
 .endc

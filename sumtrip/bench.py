@@ -244,6 +244,10 @@ class Macro:
     def rough_thresholds(self, codes):
         """Falling threshold of each code from a DC sweep downward, to 1 mV."""
         found = {}
+
+        # A DC sweep that starts from a transient's last point can land the bandgap in its
+        # false state, so the circuit is parsed afresh first (reset also undoes every alter).
+        self.session.command("reset")
         for code in codes:
             self.set_code(code)
             self.test_pins()
