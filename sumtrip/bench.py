@@ -191,6 +191,8 @@ class Macro:
         self.setting = setting
         self.session = Session(macro_deck(setting, name), setting.workdir, f"{name}.log")
         self.runs = 0
+        self.dirty = False
+        self.temperature = None
 
     def close(self):
         self.session.close()
@@ -202,6 +204,7 @@ class Macro:
     def transient(self, stop, step=10e-9):
         """One transient; returns the saved waveforms."""
         self.runs += 1
+        self.dirty = True
         data = os.path.join(self.setting.workdir, "wave.dat")
         if os.path.exists(data):
             os.remove(data)
@@ -241,26 +244,63 @@ class Macro:
         self.set_code(code)
         return measure.bisect_threshold(self.tripped, low, high, resolution)
 
-    def rough_thresholds(self, codes):
-        """Falling threshold of each code from a DC sweep downward, to 1 mV."""
-        found = {}
+    def fresh(self):
+        """Parse the circuit afresh before DC sweeps.
 
-        # A DC sweep that starts from a transient's last point can land the bandgap in its
-        # false state, so the circuit is parsed afresh first (reset also undoes every alter).
-        self.session.command("reset")
+        A DC sweep that starts from a transient's last point can land the bandgap in a
+        false state, so sweeps follow a reset (which also undoes every alter)."""
+        if self.dirty:
+            self.session.command("reset")
+            self.dirty = False
+            if self.temperature is not None:
+                self.set_temperature(self.temperature)
+
+    def set_temperature(self, temp):
+        """Temperature of the next analyses, kept across a reset."""
+        self.temperature = temp
+        self.session.command(f"option temp={temp:g}")
+
+    def sweep_falling(self, code, top, bottom, step):
+        """VDD level at which OK falls in a DC sweep downward: each point is at rest."""
+        if not top > bottom:
+            raise SpiceError("a falling sweep must run downward")
+        self.set_code(code)
+        self.test_pins()
+        self.supply(top, [(0, top), (1, top)])
+        data = os.path.join(self.setting.workdir, "sweep.dat")
+        if os.path.exists(data):
+            os.remove(data)
+        self.session.command(f"dc vlevel {top:.6f} {bottom:.6f} {-step:.6g}\nwrdata {data} v(ok) v(vdd)")
+        sweep = read_wrdata(data, ["ok", "vdd"])
+        ok, vdd = sweep["ok"], sweep["vdd"]
+        low = np.nonzero(ok < 0.5 * vdd)[0]
+        if len(low) == 0:
+            raise measure.MeasureError(f"code {code}: OK does not fall between {top:.4f} and {bottom:.4f} V")
+        if low[0] == 0:
+            raise measure.MeasureError(f"code {code}: OK is already low at {top:.4f} V")
+        return float(0.5 * (vdd[low[0] - 1] + vdd[low[0]]))
+
+    def rough_thresholds(self, codes, step=2e-3):
+        """Falling threshold of each code to 2 mV, in windows around a straight-line guess."""
+        self.fresh()
+        ends = {code: self.sweep_falling(code, 1.75, 1.35, step) for code in (0, 31)}
+        slope = (ends[31] - ends[0]) / 31
+        found = {}
         for code in codes:
-            self.set_code(code)
-            self.test_pins()
-            self.supply(1.8, [(0, 1.8), (1, 1.8)])
-            data = os.path.join(self.setting.workdir, "sweep.dat")
-            self.session.command(f"dc vlevel 1.70 1.40 -1m\nwrdata {data} v(ok) v(vdd)")
-            sweep = np.loadtxt(data, ndmin=2)
-            ok, vdd = sweep[:, 1], sweep[:, 3]
-            low = np.nonzero(ok < 0.5 * vdd)[0]
-            if len(low) == 0 or low[0] == 0:
-                raise SpiceError(f"code {code}: OK does not fall once in the sweep")
-            found[code] = float(vdd[low[0] - 1])
+            if code in ends:
+                found[code] = ends[code]
+                continue
+            guess = ends[0] + slope * code
+            try:
+                found[code] = self.sweep_falling(code, guess + 0.06, guess - 0.015, step)
+            except measure.MeasureError:
+                found[code] = self.sweep_falling(code, 1.75, 1.35, step)
         return found
+
+    def fine_threshold(self, code, rough, step=0.2e-3):
+        """Falling threshold to 0.2 mV, swept from above the rising threshold."""
+        self.fresh()
+        return self.sweep_falling(code, rough + 0.07, rough - 0.004, step)
 
     def search(self, level=TARGET, resistance=100.0):
         """The trim logic's search with VDD held at a level through the tester's resistance."""
@@ -308,8 +348,8 @@ def cleanup(workdir):
         os.remove(path)
 
 
-def threshold_at_rest(macro, code, rough=None, window=2e-3):
-    """Falling threshold of a code: DC sweep for a start, then held steps to 0.2 mV."""
+def threshold_held(macro, code, rough=None, window=2e-3):
+    """Falling threshold of a code by held transient steps to 0.2 mV, a DC sweep for a start."""
     if rough is None:
         rough = macro.rough_thresholds([code])[code]
     for width in (window, 4 * window, 16 * window):
@@ -320,13 +360,19 @@ def threshold_at_rest(macro, code, rough=None, window=2e-3):
     raise SpiceError(f"code {code}: no trip within {16 * window * 1e3:.0f} mV of {rough:.4f} V")
 
 
+def threshold_at_rest(macro, code):
+    """Falling threshold of one code from DC sweeps, to 0.2 mV."""
+    rough = macro.rough_thresholds([code])[code]
+    return macro.fine_threshold(code, rough)
+
+
 def exhaustive_best(macro, target=TARGET, nearest=4):
-    """All 32 codes from DC sweeps, the ones nearest the target again at rest."""
+    """All 32 codes to 2 mV, the ones nearest the target again to 0.2 mV; all at rest."""
     rough = macro.rough_thresholds(range(32))
     closest = sorted(rough, key=lambda code: abs(rough[code] - target))[:nearest]
-    at_rest = {code: threshold_at_rest(macro, code, rough[code]) for code in closest}
-    thresholds = [at_rest.get(code, rough[code]) for code in range(32)]
-    return measure.best_code(thresholds, target), thresholds, at_rest
+    fine = {code: macro.fine_threshold(code, rough[code]) for code in closest}
+    thresholds = [fine.get(code, rough[code]) for code in range(32)]
+    return measure.best_code(thresholds, target), thresholds, fine
 
 
 def child_cpu_seconds():
