@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 TEMP ?=
+LEVEL ?= 1.560
 NGSPICE_SCRIPTS ?= $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scripts
 
 COSIM := build/cosim/trim_cosim.so
@@ -35,7 +36,7 @@ typ: cosim
 	CORNER=$(CORNER) TEMP=$(TEMP) $(PYTHON) benches/typ.py --workdir runs/typ_$(CORNER)
 
 trim: cosim
-	CORNER=$(CORNER) TEMP=$(TEMP) $(PYTHON) benches/trim.py --workdir runs/trim_$(CORNER)$(TEMP)
+	CORNER=$(CORNER) TEMP=$(TEMP) $(PYTHON) benches/trim.py --level $(LEVEL) --workdir runs/trim_$(CORNER)$(TEMP)_$(LEVEL)
 
 # every block bench at one corner
 blocks:

@@ -10,13 +10,13 @@ from sumtrip.spice import SpiceError  # noqa: E402
 
 
 def main():
-    args = bench.arguments("trim")
+    args = bench.arguments("trim", level=True)
     try:
         setting = bench.Setting.from_environment(args.workdir)
         macro = bench.Macro(setting, "trim")
         try:
-            search = macro.search(bench.TARGET, resistance=100.0)
-            best, thresholds, at_rest = bench.exhaustive_best(macro)
+            search = macro.search(args.level, resistance=100.0)
+            best, thresholds, at_rest = bench.exhaustive_best(macro, args.level)
             found = search["code"]
             vfall = at_rest[found] if found in at_rest else macro.fine_threshold(found, thresholds[found])
         finally:
@@ -24,7 +24,7 @@ def main():
     except (SpiceError, measure.MeasureError) as error:
         sys.exit(f"trim: {error}")
 
-    print(f"trim at {setting.corner}, {setting.temp:g} C: found code {found}, exhaustive best {best}")
+    print(f"trim at {setting.corner}, {setting.temp:g} C, VDD held at {args.level:.3f} V: found code {found}, exhaustive best {best}")
     for code in sorted(at_rest):
         print(f"  code {code:2d} falls at {at_rest[code]:.5f} V at rest (DC sweep)")
     print(f"vfall_v = {vfall:.5f}")

@@ -25,6 +25,8 @@ CORNERS = {
     "ss_cold": ("ss", 1.62, -40.0),
     "ff_hot": ("ff", 1.98, 125.0),
 }
+CORNERS["ss"] = CORNERS["ss_cold"]
+CORNERS["ff"] = CORNERS["ff_hot"]
 
 
 class Setting:
@@ -381,10 +383,12 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def arguments(name):
+def arguments(name, level=False):
     import argparse
     parser = argparse.ArgumentParser()
     parser.add_argument("--workdir", default=os.path.join(ROOT, "runs", name))
+    if level:
+        parser.add_argument("--level", type=float, default=TARGET, help="VDD held during the search")
     return parser.parse_args()
 
 
