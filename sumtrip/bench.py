@@ -274,13 +274,10 @@ class Macro:
             os.remove(data)
         self.session.command(f"dc vlevel {top:.6f} {bottom:.6f} {-step:.6g}\nwrdata {data} v(ok) v(vdd)")
         sweep = read_wrdata(data, ["ok", "vdd"])
-        ok, vdd = sweep["ok"], sweep["vdd"]
-        low = np.nonzero(ok < 0.5 * vdd)[0]
-        if len(low) == 0:
-            raise measure.MeasureError(f"code {code}: OK does not fall between {top:.4f} and {bottom:.4f} V")
-        if low[0] == 0:
-            raise measure.MeasureError(f"code {code}: OK is already low at {top:.4f} V")
-        return float(0.5 * (vdd[low[0] - 1] + vdd[low[0]]))
+        try:
+            return falling_point(sweep["vdd"], sweep["ok"])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"code {code}, {top:.4f} to {bottom:.4f} V: {error}") from error
 
     def rough_thresholds(self, codes, step=2e-3):
         """Falling threshold of each code to 2 mV, in windows around a straight-line guess."""
@@ -311,37 +308,60 @@ class Macro:
         self.supply(1.8, [(0, 1.8), (1e-6, 1.8), (3e-6, level)], resistance)
         self.test_pins(tm_rise, clock_start)
         wave = self.transient(clock_start + 33 * PERIOD)
-        time = wave["time"]
-        vdd = measure.level_at(time, wave["vdd"], time[-1])
-        edges = measure.crossings(time, wave["tck"], 0.5 * RAIL, "rise")
-        tm_up = measure.first_crossing(time, wave["tm"], 0.5 * RAIL, "rise")
-        done = measure.first_crossing(time, wave["done"], 0.5 * RAIL, "rise")
-
-        # DONE rises one edge after the edge that puts the last bit on TDO
-        before_done = edges[edges < done]
-        if len(before_done) < 6:
-            raise SpiceError("too few clock edges before DONE")
-        last_bit = before_done[-2]
-        cycles = int(np.count_nonzero((edges > tm_up) & (edges <= last_bit)))
-        first_edge = before_done[-6]
-        serial = measure.serial_code(time, wave["tdo"], wave["tck"], RAIL, first_edge)
-        parallel = measure.parallel_code(
-            [measure.level_at(time, wave[f"sar{bit}"], time[-1]) for bit in (4, 3, 2, 1, 0)], RAIL)
-        if serial != parallel:
-            raise SpiceError(f"TDO gave {serial}, SAR holds {parallel}")
-        decisions = decision_times(time, wave)
-        return {"code": serial, "cycles": cycles, "vdd": vdd, "decision_us": decisions}
+        found = read_search(wave)
+        found["vdd"] = measure.level_at(wave["time"], wave["vdd"], wave["time"][-1])
+        return found
 
 
-def decision_times(time, wave):
-    """Longest time from PRESET falling to OK falling, over the trials in which OK fell."""
-    falls = measure.crossings(time, wave["preset"], 0.5 * RAIL, "fall")
+def falling_point(vdd, ok):
+    """VDD midway between the last point with OK high and the first with it low, in a sweep downward."""
+    vdd = np.asarray(vdd, dtype=float)
+    ok = np.asarray(ok, dtype=float)
+    if len(vdd) < 2 or len(vdd) != len(ok) or not np.all(np.isfinite(vdd)) or not np.all(np.isfinite(ok)):
+        raise measure.MeasureError("a sweep needs two or more finite points of VDD and OK")
+    if np.any(np.diff(vdd) >= 0):
+        raise measure.MeasureError("VDD must fall at every point of the sweep")
+    low = np.nonzero(ok < 0.5 * vdd)[0]
+    if len(low) == 0:
+        raise measure.MeasureError("OK does not fall")
+    if low[0] == 0:
+        raise measure.MeasureError("OK is already low at the first point")
+    return float(0.5 * (vdd[low[0] - 1] + vdd[low[0]]))
+
+
+def read_search(wave, rail=RAIL):
+    """Code, cycle count and longest decision of one search, from its waveforms.
+
+    The code is read serially from TDO and must equal SAR at the end. Cycles are TCK rising
+    edges after TM rises, up to the edge that puts the last bit on TDO, which is the edge
+    before DONE rises."""
+    time = wave["time"]
+    edges = measure.crossings(time, wave["tck"], 0.5 * rail, "rise")
+    tm_up = measure.first_crossing(time, wave["tm"], 0.5 * rail, "rise")
+    done = measure.first_crossing(time, wave["done"], 0.5 * rail, "rise")
+    before_done = edges[edges < done]
+    if len(before_done) < 6:
+        raise measure.MeasureError("too few clock edges before DONE")
+    last_bit = before_done[-2]
+    cycles = int(np.count_nonzero((edges > tm_up) & (edges <= last_bit)))
+    serial = measure.serial_code(time, wave["tdo"], wave["tck"], rail, before_done[-6])
+    parallel = measure.parallel_code(
+        [measure.level_at(time, wave[f"sar{bit}"], time[-1]) for bit in (4, 3, 2, 1, 0)], rail)
+    if serial != parallel:
+        raise measure.MeasureError(f"TDO gave {serial}, SAR holds {parallel}")
+    return {"code": serial, "cycles": cycles, "decision_us": decision_time(wave, rail)}
+
+
+def decision_time(wave, rail=RAIL):
+    """Longest time in us from PRESET falling to OK falling, over the trials in which OK fell."""
+    time = wave["time"]
+    falls = measure.crossings(time, wave["preset"], 0.5 * rail, "fall")
+    ok_falls = measure.crossings(time, wave["ok"], 0.5 * rail, "fall")
     longest = 0.0
     for start in falls:
-        window = measure.crossings(time, wave["ok"], 0.5 * RAIL, "fall")
-        window = window[(window > start) & (window < start + 4 * PERIOD)]
+        window = ok_falls[(ok_falls > start) & (ok_falls < start + 4 * PERIOD)]
         if len(window):
-            longest = max(longest, window[0] - start)
+            longest = max(longest, float(window[0] - start))
     return longest * 1e6
 
 

@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from sumtrip import bench
+from sumtrip.measure import MeasureError
+
+RAIL = bench.RAIL
+
+
+def sweep(threshold, top=1.70, bottom=1.40, step=1e-3):
+    vdd = np.arange(top, bottom - step / 2, -step)
+    ok = np.where(vdd > threshold, vdd, 0.0)
+    return vdd, ok
+
+
+def test_falling_point_known():
+    vdd, ok = sweep(1.5502)
+    assert bench.falling_point(vdd, ok) == pytest.approx(1.5505, abs=1e-6)
+
+
+def test_falling_point_two_thresholds_differ():
+    assert bench.falling_point(*sweep(1.48)) < bench.falling_point(*sweep(1.62)) - 0.13
+
+
+def test_falling_point_refuses_rising_sweep():
+    vdd, ok = sweep(1.55)
+    with pytest.raises(MeasureError):
+        bench.falling_point(vdd[::-1], ok[::-1])
+
+
+@pytest.mark.parametrize("threshold", [1.30, 1.80])
+def test_falling_point_needs_one_fall(threshold):
+    with pytest.raises(MeasureError):
+        bench.falling_point(*sweep(threshold))
+
+
+def test_falling_point_garbled():
+    vdd, ok = sweep(1.55)
+    ok[10] = np.nan
+    with pytest.raises(MeasureError):
+        bench.falling_point(vdd, ok)
+    with pytest.raises(MeasureError):
+        bench.falling_point(vdd[:1], ok[:1])
+
+
+def search_wave(code, sar=None, done=True, trials=((11e-6, 13e-6),)):
+    """TM up at 5 us, TCK from 6 us; the MSB goes out on TDO at edge 26, DONE at edge 31."""
+    time = np.arange(0, 40e-6, 5e-9)
+    edges = 6e-6 + 1e-6 * np.arange(34)
+    wave = {"time": time}
+    wave["tm"] = np.where(time > 5e-6, RAIL, 0.0)
+    wave["tck"] = np.where(((time - 6e-6) % 1e-6 < 0.5e-6) & (time >= 6e-6), RAIL, 0.0)
+    tdo = np.zeros_like(time)
+    for index in range(5):
+        start = edges[25 + index] + 10e-9
+        bit = (code >> (4 - index)) & 1
+        tdo[time >= start] = bit * RAIL
+    wave["tdo"] = tdo
+    wave["done"] = np.where((time > edges[30] + 10e-9) & done, RAIL, 0.0)
+    sar = code if sar is None else sar
+    for bit in range(5):
+        wave[f"sar{bit}"] = np.where(time > 30e-6, ((sar >> bit) & 1) * RAIL, 0.0)
+    preset = np.zeros_like(time)
+    ok = np.full_like(time, RAIL)
+    for fall, ok_fall in trials:
+        preset[(time > fall - 1e-6) & (time < fall)] = RAIL
+        ok[(time > ok_fall) & (time < fall + 3e-6)] = 0.0
+    wave["preset"] = preset
+    wave["ok"] = ok
+    return wave
+
+
+def test_read_search_known_code():
+    found = bench.read_search(search_wave(20))
+    assert found["code"] == 20
+    assert found["cycles"] == 30
+
+
+def test_read_search_msb_first():
+    assert bench.read_search(search_wave(0b00101))["code"] == 5
+
+
+def test_read_search_tdo_against_sar():
+    with pytest.raises(MeasureError):
+        bench.read_search(search_wave(20, sar=5))
+
+
+def test_read_search_needs_done():
+    with pytest.raises(MeasureError):
+        bench.read_search(search_wave(20, done=False))
+
+
+def test_decision_time_known():
+    assert bench.decision_time(search_wave(20, trials=((11e-6, 13e-6),))) == pytest.approx(2.0, abs=0.01)
+
+
+def test_decision_time_takes_longest_in_either_order():
+    first = search_wave(20, trials=((11e-6, 12.5e-6), (21e-6, 23.5e-6)))
+    second = search_wave(20, trials=((11e-6, 13.5e-6), (21e-6, 22.5e-6)))
+    assert bench.decision_time(first) == pytest.approx(2.5, abs=0.01)
+    assert bench.decision_time(second) == pytest.approx(2.5, abs=0.01)
