@@ -22,7 +22,7 @@ Vstep inp inb PULSE(-0.02 0 2u 10n 10n 1 2)
 Vset set 0 PULSE({vdd} 0 3u 10n 10n 1 2)
 Vtm tm 0 DC {vdd}
 
-* ITC held at mid rail, as the ready detector would
+* ITC held at 0.9 V in place of the ready detector
 Vitc itc 0 DC 0.9
 
 X1 vcell 0 inp inn pbc set tm ok itc sumtrip_cmp
@@ -39,6 +39,8 @@ let tstop = 3u + hold
 let half = vddv / 2
 
 * falling threshold, each trial preset by SET
+* Thresholds are found at rest. Every trial holds INP for 20 us, and 14 halvings of the
+* 60 mV window leave 4 uV.
 alter vtm dc = $&vddv
 let lo = 0.22
 let hi = 0.28
@@ -93,7 +95,7 @@ setplot const
 destroy all
 let t_decide_us = $result * 1e6
 
-* idle currents with OK high, 38 mV above VREF as at VDD 1.8 V against 1.56 V
+* idle currents with OK high, INP 38 mV above VREF as at VDD 1.8 V against 1.56 V
 alter vtm dc = 0
 alter vbase dc = 0.288
 tran 20n $&tstop
@@ -106,7 +108,7 @@ destroy all
 let itc_ua = -$result * 1e6
 let idd_ua = $current * 1e6
 
-* least VDD that still decides both ways at 10 mV within 4 us
+* least VDD that still decides both ways, 10 mV past VREF, within 4 us
 let tcheck = 7u
 let vlo = 0.9
 let vhi = vddv
