@@ -18,8 +18,8 @@ def header(process, temp, vdd, params=()):
                            "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.isfile(library):
         sys.exit(f"block: model library {library} not found")
-    lines = [f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}",
-             ".option num_threads=1"] + [f".param {item}" for item in params]
+    lines = [f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".param {item}" for item in params]
     for cell in sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp"))):
         lines.append(f".include {os.path.abspath(cell)}")
     return "\n".join(lines) + "\n"

@@ -9,7 +9,7 @@ import threading
 import numpy as np
 
 from . import measure
-from .spice import SpiceError, read_wrdata
+from .spice import SpiceError, environment, read_wrdata
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 COSIM = os.path.join(ROOT, "build", "cosim", "trim_cosim.so")
@@ -83,11 +83,10 @@ class Session:
     def __init__(self, deck, workdir, log_name="session.log"):
         if not os.path.isfile(deck):
             raise SpiceError(f"{deck} was not written")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
         self.log = open(os.path.join(workdir, log_name), "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=workdir, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                        bufsize=1, env=environment)
+                                        bufsize=1, env=environment(workdir))
         self.lines = queue.Queue()
         self.reader = threading.Thread(target=self._read, daemon=True)
         self.reader.start()

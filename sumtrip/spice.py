@@ -13,10 +13,25 @@ class SpiceError(RuntimeError):
     """ngspice failed, or wrote something that can't be read."""
 
 
+# the kit's own start-up settings, which sign-off uses too: HSPICE compatibility for the
+# SKY130 models, no model check, one thread
+START_UP = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+
+def environment(workdir):
+    """Environment for ngspice with our start-up file, unless sign-off has given its own."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+            handle.write("\n".join(START_UP) + "\n")
+        env["SPICE_USERINIT_DIR"] = os.path.abspath(workdir)
+    return env
+
+
 def run(deck_path, workdir, timeout=1800):
     """Run one deck in batch mode; returns its standard output."""
     done = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, capture_output=True,
-                          text=True, timeout=timeout)
+                          text=True, timeout=timeout, env=environment(workdir))
     log = done.stdout + done.stderr
     with open(deck_path + ".log", "w") as handle:
         handle.write(log)
