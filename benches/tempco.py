@@ -21,7 +21,7 @@ def main():
             search = macro.search(bench.TARGET, resistance=100.0)
             at_trim = bench.threshold_at_rest(macro, search["code"])
             macro.set_temperature(setting.temp)
-            vfall = bench.threshold_at_rest(macro, search["code"])
+            vfall = bench.threshold_at_rest(macro, search["code"], at_trim)
         finally:
             macro.close()
     except (SpiceError, measure.MeasureError) as error:

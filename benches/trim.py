@@ -18,7 +18,7 @@ def main():
             search = macro.search(args.level, resistance=100.0)
             best, thresholds, at_rest = bench.exhaustive_best(macro, args.level)
             found = search["code"]
-            vfall = at_rest[found] if found in at_rest else macro.fine_threshold(found, thresholds[found])
+            vfall = at_rest[found] if found in at_rest else bench.threshold_at_rest(macro, found, thresholds[found], 2e-3)
         finally:
             macro.close()
     except (SpiceError, measure.MeasureError) as error:
@@ -26,7 +26,7 @@ def main():
 
     print(f"trim at {setting.corner}, {setting.temp:g} C, VDD held at {args.level:.3f} V: found code {found}, exhaustive best {best}")
     for code in sorted(at_rest):
-        print(f"  code {code:2d} falls at {at_rest[code]:.5f} V at rest (DC sweep)")
+        print(f"  code {code:2d} falls at {at_rest[code]:.5f} V at rest")
     print(f"vfall_v = {vfall:.5f}")
     print(f"code_error = {measure.code_error(found, best)}")
     print(f"cycles = {search['cycles']}")

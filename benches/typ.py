@@ -18,7 +18,6 @@ def main():
             cycle = bench.power_cycle(macro)
             search = macro.search(bench.TARGET, resistance=100.0)
             vfall = bench.threshold_at_rest(macro, search["code"])
-            held = bench.threshold_held(macro, search["code"], vfall)
         finally:
             macro.close()
     except (SpiceError, measure.MeasureError) as error:
@@ -28,7 +27,6 @@ def main():
           f"on the 100 us ramp, asserted {cycle['assert_us']:.2f} us after the step to 1.45 V, "
           f"released {cycle['release_after_brownout_us']:.1f} us after recovery; search found code {search['code']}")
     print(f"vfall_v = {vfall:.5f}")
-    print(f"vfall_held_v = {held:.5f}")
     print(f"code = {search['code']}")
     print(f"released_at_us = {cycle['released_us']:.2f}")
     print(f"assert_us = {cycle['assert_us']:.3f}")

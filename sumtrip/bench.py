@@ -192,7 +192,6 @@ class Macro:
         self.setting = setting
         self.session = Session(macro_deck(setting, name), setting.workdir, f"{name}.log")
         self.runs = 0
-        self.dirty = False
         self.temperature = None
 
     def close(self):
@@ -205,7 +204,6 @@ class Macro:
     def transient(self, stop, step=10e-9):
         """One transient; returns the saved waveforms."""
         self.runs += 1
-        self.dirty = True
         data = os.path.join(self.setting.workdir, "wave.dat")
         if os.path.exists(data):
             os.remove(data)
@@ -228,77 +226,58 @@ class Macro:
         self.session.command(f"alter @vtm[pwl] = [ 0 0 {tm_rise:g} 0 {tm_rise + 10e-9:g} {RAIL} ]\n"
                              f"alter @vtck[pulse] = [ 0 {RAIL} {clock_start:g} 10n 10n 490n 1u ]")
 
-    def tripped(self, level, hold=HOLD):
-        """Held at a level from well above, with TM low: is RESETB asserted at the end?"""
-        start = level + 0.1
+    def held(self, level, start, hold=HOLD):
+        """VDD held at a level after a 1 us step from a start level; TM low."""
         self.test_pins()
         self.supply(start, [(0, start), (1e-6, start), (2e-6, level)])
-        wave = self.transient(2e-6 + hold)
+        wave = self.transient(2e-6 + hold, 50e-9)
         end = wave["time"][-1]
         vdd = measure.level_at(wave["time"], wave["vdd"], end)
-        if measure.level_at(wave["time"], wave["resetb"], 1e-6) < 0.5 * vdd:
+        return wave, vdd
+
+    def tripped(self, level, hold=HOLD):
+        """Held at a level from 0.1 V above: is RESETB asserted at the end?"""
+        wave, vdd = self.held(level, level + 0.1, hold)
+        if measure.level_at(wave["time"], wave["resetb"], 1e-6) < 0.5 * (level + 0.1):
             raise SpiceError(f"RESETB not high before the step to {level:.4f} V")
-        return measure.level_at(wave["time"], wave["resetb"], end) < 0.5 * vdd
+        return measure.level_at(wave["time"], wave["resetb"], wave["time"][-1]) < 0.5 * vdd
+
+    def risen(self, level, hold=HOLD):
+        """Held at a level from 0.12 V below: is OK high at the end?
+
+        OK and not RESETB, because RESETB follows a rising OK only after the release delay."""
+        wave, vdd = self.held(level, level - 0.12, hold)
+        if measure.level_at(wave["time"], wave["ok"], 1e-6) > 0.5 * (level - 0.12):
+            raise SpiceError(f"OK not low before the step to {level:.4f} V")
+        return measure.level_at(wave["time"], wave["ok"], wave["time"][-1]) > 0.5 * vdd
 
     def falling_threshold(self, code, low, high, resolution=0.2e-3):
-        """Falling threshold of one code at rest, bisected between two levels."""
+        """Falling threshold of one code at rest, bisected between two held levels."""
         self.set_code(code)
         return measure.bisect_threshold(self.tripped, low, high, resolution)
 
-    def fresh(self):
-        """Parse the circuit afresh before DC sweeps.
-
-        A DC sweep that starts from a transient's last point can land the bandgap in a
-        false state, so sweeps follow a reset (which also undoes every alter)."""
-        if self.dirty:
-            self.session.command("reset")
-            self.dirty = False
-            if self.temperature is not None:
-                self.set_temperature(self.temperature)
+    def rising_threshold(self, code, low, high, resolution=0.2e-3):
+        """Rising threshold of one code at rest, bisected between two held levels."""
+        self.set_code(code)
+        return measure.bisect_threshold(lambda level: not self.risen(level), low, high, resolution)
 
     def set_temperature(self, temp):
-        """Temperature of the next analyses, kept across a reset."""
         self.temperature = temp
         self.session.command(f"option temp={temp:g}")
 
-    def sweep_falling(self, code, top, bottom, step):
-        """VDD level at which OK falls in a DC sweep downward: each point is at rest."""
-        if not top > bottom:
-            raise SpiceError("a falling sweep must run downward")
+    def ramp_threshold(self, code, top=1.75, bottom=1.35, rate=4e3):
+        """Falling threshold read roughly on a slow ramp downward (rate in V/s).
+
+        The comparator's delay makes it read low by a few millivolts, so it only places
+        the held steps."""
         self.set_code(code)
         self.test_pins()
-        self.supply(top, [(0, top), (1, top)])
-        data = os.path.join(self.setting.workdir, "sweep.dat")
-        if os.path.exists(data):
-            os.remove(data)
-        self.session.command(f"dc vlevel {top:.6f} {bottom:.6f} {-step:.6g}\nwrdata {data} v(ok) v(vdd)")
-        sweep = read_wrdata(data, ["ok", "vdd"])
-        try:
-            return falling_point(sweep["vdd"], sweep["ok"])
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"code {code}, {top:.4f} to {bottom:.4f} V: {error}") from error
-
-    def rough_thresholds(self, codes, step=2e-3):
-        """Falling threshold of each code to 2 mV, in windows around a straight-line guess."""
-        self.fresh()
-        ends = {code: self.sweep_falling(code, 1.75, 1.35, step) for code in (0, 31)}
-        slope = (ends[31] - ends[0]) / 31
-        found = {}
-        for code in codes:
-            if code in ends:
-                found[code] = ends[code]
-                continue
-            guess = ends[0] + slope * code
-            try:
-                found[code] = self.sweep_falling(code, guess + 0.06, guess - 0.015, step)
-            except measure.MeasureError:
-                found[code] = self.sweep_falling(code, 1.75, 1.35, step)
-        return found
-
-    def fine_threshold(self, code, rough, step=0.2e-3):
-        """Falling threshold to 0.2 mV, swept from above the rising threshold."""
-        self.fresh()
-        return self.sweep_falling(code, rough + 0.07, rough - 0.004, step)
+        span = (top - bottom) / rate
+        self.supply(top, [(0, top), (2e-6, top), (2e-6 + span, bottom)])
+        wave = self.transient(2e-6 + span, 50e-9)
+        time = wave["time"]
+        fall = measure.ratio_crossing(time, wave["ok"], wave["vdd"], 0.5, "fall", 2e-6)
+        return measure.level_at(time, wave["vdd"], fall)
 
     def search(self, level=TARGET, resistance=100.0):
         """The trim logic's search with VDD held at a level through the tester's resistance."""
@@ -312,20 +291,21 @@ class Macro:
         return found
 
 
-def falling_point(vdd, ok):
-    """VDD midway between the last point with OK high and the first with it low, in a sweep downward."""
-    vdd = np.asarray(vdd, dtype=float)
-    ok = np.asarray(ok, dtype=float)
-    if len(vdd) < 2 or len(vdd) != len(ok) or not np.all(np.isfinite(vdd)) or not np.all(np.isfinite(ok)):
-        raise measure.MeasureError("a sweep needs two or more finite points of VDD and OK")
-    if np.any(np.diff(vdd) >= 0):
-        raise measure.MeasureError("VDD must fall at every point of the sweep")
-    low = np.nonzero(ok < 0.5 * vdd)[0]
-    if len(low) == 0:
-        raise measure.MeasureError("OK does not fall")
-    if low[0] == 0:
-        raise measure.MeasureError("OK is already low at the first point")
-    return float(0.5 * (vdd[low[0] - 1] + vdd[low[0]]))
+def bracketed_best(at_rest, target):
+    """Code nearest the target among those measured, which must straddle it.
+
+    A lone side is accepted only at the end of the range (code 0 above the target, or
+    code 31 below it). The lower code wins a tie."""
+    if not at_rest:
+        raise measure.MeasureError("no code was measured")
+    for code, value in at_rest.items():
+        if not 0 <= code <= 31 or not np.isfinite(value):
+            raise measure.MeasureError(f"code {code} at {value} is not a measured 5-bit code")
+    below = [code for code in at_rest if at_rest[code] <= target]
+    above = [code for code in at_rest if at_rest[code] > target]
+    if (not below and min(at_rest) != 0) or (not above and max(at_rest) != 31):
+        raise measure.MeasureError(f"the codes measured do not bracket {target:.4f} V")
+    return min(at_rest, key=lambda code: (abs(at_rest[code] - target), code))
 
 
 def read_search(wave, rail=RAIL):
@@ -369,31 +349,39 @@ def cleanup(workdir):
         os.remove(path)
 
 
-def threshold_held(macro, code, rough=None, window=2e-3):
-    """Falling threshold of a code by held transient steps to 0.2 mV, a DC sweep for a start."""
-    if rough is None:
-        rough = macro.rough_thresholds([code])[code]
-    for width in (window, 4 * window, 16 * window):
+def threshold_at_rest(macro, code, guess=None, window=8e-3):
+    """Falling threshold of a code at rest: held steps to 0.2 mV around a guess.
+
+    The guess is a slow ramp's reading unless one is given; the window widens if the
+    threshold is not inside it."""
+    if guess is None:
+        guess = macro.ramp_threshold(code)
+    for width in (window, 4 * window):
         try:
-            return macro.falling_threshold(code, rough - width, rough + width)
+            return macro.falling_threshold(code, guess - width, guess + width)
         except measure.MeasureError:
             continue
-    raise SpiceError(f"code {code}: no trip within {16 * window * 1e3:.0f} mV of {rough:.4f} V")
-
-
-def threshold_at_rest(macro, code):
-    """Falling threshold of one code from DC sweeps, to 0.2 mV."""
-    rough = macro.rough_thresholds([code])[code]
-    return macro.fine_threshold(code, rough)
+    raise SpiceError(f"code {code}: no falling threshold within {4 * window * 1e3:.0f} mV of {guess:.4f} V")
 
 
 def exhaustive_best(macro, target=TARGET, nearest=4):
-    """All 32 codes to 2 mV, the ones nearest the target again to 0.2 mV; all at rest."""
-    rough = macro.rough_thresholds(range(32))
-    closest = sorted(rough, key=lambda code: abs(rough[code] - target))[:nearest]
-    fine = {code: macro.fine_threshold(code, rough[code]) for code in closest}
-    thresholds = [fine.get(code, rough[code]) for code in range(32)]
-    return measure.best_code(thresholds, target), thresholds, fine
+    """The best code for a target, from a line through codes 0 and 31 and held steps.
+
+    Codes 0 and 31 are read on slow ramps and the others placed on the straight line
+    between them, which the divider's equal code steps allow. The four codes nearest
+    the target are then measured at rest, and must bracket it."""
+    ends = {code: macro.ramp_threshold(code) for code in (0, 31)}
+    slope = (ends[31] - ends[0]) / 31
+    line = [ends[0] + slope * code for code in range(32)]
+    closest = sorted(range(32), key=lambda code: abs(line[code] - target))[:nearest]
+    at_rest = {}
+    offset = 0.0
+    for code in sorted(closest, key=lambda code: abs(line[code] - target)):
+        window = 8e-3 if not at_rest else 2e-3
+        at_rest[code] = threshold_at_rest(macro, code, line[code] + offset, window)
+        offset = at_rest[code] - line[code]
+    thresholds = [at_rest.get(code, line[code] + offset) for code in range(32)]
+    return bracketed_best(at_rest, target), thresholds, at_rest
 
 
 def child_cpu_seconds():

@@ -7,40 +7,35 @@ from sumtrip.measure import MeasureError
 RAIL = bench.RAIL
 
 
-def sweep(threshold, top=1.70, bottom=1.40, step=1e-3):
-    vdd = np.arange(top, bottom - step / 2, -step)
-    ok = np.where(vdd > threshold, vdd, 0.0)
-    return vdd, ok
+def test_bracketed_best_nearest():
+    assert bench.bracketed_best({19: 1.5525, 20: 1.5574, 21: 1.5623, 22: 1.5673}, 1.560) == 21
+    assert bench.bracketed_best({19: 1.5535, 20: 1.5585, 21: 1.5635, 22: 1.5685}, 1.560) == 20
 
 
-def test_falling_point_known():
-    vdd, ok = sweep(1.5502)
-    assert bench.falling_point(vdd, ok) == pytest.approx(1.5505, abs=1e-6)
+def test_bracketed_best_tie_goes_low_in_either_order():
+    assert bench.bracketed_best({7: 1.5625, 6: 1.5575}, 1.560) == 6
+    assert bench.bracketed_best({6: 1.5575, 7: 1.5625}, 1.560) == 6
 
 
-def test_falling_point_two_thresholds_differ():
-    assert bench.falling_point(*sweep(1.48)) < bench.falling_point(*sweep(1.62)) - 0.13
-
-
-def test_falling_point_refuses_rising_sweep():
-    vdd, ok = sweep(1.55)
+def test_bracketed_best_needs_both_sides():
     with pytest.raises(MeasureError):
-        bench.falling_point(vdd[::-1], ok[::-1])
-
-
-@pytest.mark.parametrize("threshold", [1.30, 1.80])
-def test_falling_point_needs_one_fall(threshold):
+        bench.bracketed_best({10: 1.530, 11: 1.535}, 1.560)
     with pytest.raises(MeasureError):
-        bench.falling_point(*sweep(threshold))
+        bench.bracketed_best({10: 1.570, 11: 1.575}, 1.560)
 
 
-def test_falling_point_garbled():
-    vdd, ok = sweep(1.55)
-    ok[10] = np.nan
+def test_bracketed_best_at_the_ends_of_the_range():
+    assert bench.bracketed_best({0: 1.570, 1: 1.575}, 1.560) == 0
+    assert bench.bracketed_best({30: 1.540, 31: 1.545}, 1.560) == 31
+
+
+def test_bracketed_best_garbled():
     with pytest.raises(MeasureError):
-        bench.falling_point(vdd, ok)
+        bench.bracketed_best({}, 1.560)
     with pytest.raises(MeasureError):
-        bench.falling_point(vdd[:1], ok[:1])
+        bench.bracketed_best({3: float("nan"), 4: 1.57}, 1.560)
+    with pytest.raises(MeasureError):
+        bench.bracketed_best({32: 1.55, 4: 1.57}, 1.560)
 
 
 def search_wave(code, sar=None, done=True, trials=((11e-6, 13e-6),)):
