@@ -25,11 +25,16 @@ Rpre preset 0 1k
 .save v(vdd) v(resetb) v(ok)
 
 .control
-* rising threshold at rest first, from a DC sweep upward
-dc vsup 1.40 1.72 0.5m
-meas dc vrise find v(vdd) when v(ok)=0.75 rise=1
+* rising threshold from a slow ramp upward at 1 mV/us; its few millivolts of delay
+* error move the start of the release timing by 2 us at most (1 ms ramp)
+alter @vsup[pwl] = [ 0 1.45 10u 1.45 260u 1.70 ]
+tran 50n 260u
+meas tran vrise find v(vdd) when v(ok)=0.75 rise=1
 set vrise = "$&vrise"
 
+* the power-up itself, from an all-zero state
+let rampend = ramp_us * 1e-6
+alter @vsup[pwl] = [ 0 0 $&rampend 1.8 ]
 let stop = ramp_us * 1e-6 + 150e-6
 let step = ramp_us * 1e-9 + 20e-9
 tran $&step $&stop uic

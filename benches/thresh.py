@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Falling and rising thresholds of VDD at mid code, at rest, before trim."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from sumtrip import bench, measure  # noqa: E402
+from sumtrip.spice import SpiceError  # noqa: E402
+
+MID_CODE = 16
+
+
+def main():
+    args = bench.arguments("thresh")
+    try:
+        setting = bench.Setting.from_environment(args.workdir)
+        macro = bench.Macro(setting, "thresh")
+        try:
+            vfall = bench.threshold_at_rest(macro, MID_CODE)
+            vrise = macro.rising_threshold(MID_CODE, vfall + 0.005, vfall + 0.09)
+        finally:
+            macro.close()
+    except (SpiceError, measure.MeasureError) as error:
+        sys.exit(f"thresh: {error}")
+
+    print(f"thresh at {setting.corner}, {setting.temp:g} C, code {MID_CODE}: falls at {vfall:.5f} V, "
+          f"rises at {vrise:.5f} V")
+    print(f"vfall_v = {vfall:.5f}")
+    print(f"vrise_v = {vrise:.5f}")
+    print(f"hyst_mv = {(vrise - vfall) * 1e3:.2f}")
+    print(f"vfall_pct = {vfall / bench.TARGET * 100:.4f}")
+    print(f"cpu_s = {bench.child_cpu_seconds():.1f}")
+    bench.cleanup(setting.workdir)
+
+
+if __name__ == "__main__":
+    main()
