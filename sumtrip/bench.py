@@ -16,7 +16,7 @@ COSIM = os.path.join(ROOT, "build", "cosim", "trim_cosim.so")
 TARGET = 1.560
 RAIL = 1.56
 PERIOD = 1e-6
-HOLD = 20e-6
+HOLD = 12e-6
 LEAF_CELLS = ("sumtrip_bgr", "sumtrip_bias", "sumtrip_div", "sumtrip_cmp", "sumtrip_rdy", "sumtrip_dgl")
 
 # standalone corners, as the sign-off defines them
@@ -352,10 +352,10 @@ def cleanup(workdir):
 def threshold_at_rest(macro, code, guess=None, window=8e-3):
     """Falling threshold of a code at rest: held steps to 0.2 mV around a guess.
 
-    The guess is a slow ramp's reading unless one is given; the window widens if the
-    threshold is not inside it."""
+    Without a guess, a slow ramp's reading is taken, which lies 5 to 15 mV low. The
+    window widens if the threshold is not inside it."""
     if guess is None:
-        guess = macro.ramp_threshold(code)
+        guess = macro.ramp_threshold(code) + 0.008
     for width in (window, 4 * window):
         try:
             return macro.falling_threshold(code, guess - width, guess + width)
@@ -368,16 +368,19 @@ def exhaustive_best(macro, target=TARGET, nearest=4):
     """The best code for a target, from a line through codes 0 and 31 and held steps.
 
     Codes 0 and 31 are read on slow ramps and the others placed on the straight line
-    between them, which the divider's equal code steps allow. The four codes nearest
-    the target are then measured at rest, and must bracket it."""
+    between them, which the divider's equal code steps allow. The slow ramps read a few
+    millivolts low, so the first code measured at rest shifts the line for the others.
+    The four codes measured at rest must bracket the target."""
     ends = {code: macro.ramp_threshold(code) for code in (0, 31)}
     slope = (ends[31] - ends[0]) / 31
     line = [ends[0] + slope * code for code in range(32)]
-    closest = sorted(range(32), key=lambda code: abs(line[code] - target))[:nearest]
     at_rest = {}
     offset = 0.0
-    for code in sorted(closest, key=lambda code: abs(line[code] - target)):
-        window = 8e-3 if not at_rest else 2e-3
+    while len(at_rest) < nearest:
+        # the next code nearest the target on the line, shifted by what was measured
+        code = min((code for code in range(32) if code not in at_rest),
+                   key=lambda code: abs(line[code] + offset - target))
+        window = 16e-3 if not at_rest else 2e-3
         at_rest[code] = threshold_at_rest(macro, code, line[code] + offset, window)
         offset = at_rest[code] - line[code]
     thresholds = [at_rest.get(code, line[code] + offset) for code in range(32)]
