@@ -8,7 +8,7 @@ NGSPICE_SCRIPTS ?= $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngs
 
 COSIM := build/cosim/trim_cosim.so
 
-.PHONY: all cosim elt gmid test typ trim blocks signoff clean
+.PHONY: all cosim elt gmid headroom test typ trim cases blocks signoff clean
 
 all: cosim
 
@@ -27,6 +27,7 @@ elt:
 
 gmid:
 	$(PYTHON) scripts/gmid.py --menu tables/elt.csv --out tables
+	$(PYTHON) scripts/headroom.py --out doc/headroom.rst
 
 test:
 	$(PYTHON) -m pytest -q tests
