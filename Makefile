@@ -39,6 +39,14 @@ typ: cosim
 trim: cosim
 	CORNER=$(CORNER) TEMP=$(TEMP) $(PYTHON) benches/trim.py --level $(LEVEL) --workdir runs/trim_$(CORNER)$(TEMP)_$(LEVEL)
 
+# design-review cases: steady brown-out staircase and supply dropouts of 1 us to 1 ms
+cases:
+	$(PYTHON) scripts/block.py benches/stairs.sp --corner $(CORNER) --workdir runs/cases_$(CORNER)/stairs | grep -E '^resetb_max_pct'
+	for drop in 1 10 100 1000; do \
+		$(PYTHON) scripts/block.py benches/dropout.sp --corner $(CORNER) --param drop_us=$$drop \
+			--workdir runs/cases_$(CORNER)/drop$$drop | grep -E '^(resetb_max_pct|release_us)' || exit 1; \
+	done
+
 # every block bench at one corner
 blocks:
 	for deck in benches/blocks/*.sp; do \
