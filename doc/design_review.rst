@@ -76,3 +76,57 @@ Findings on the plan
      - The pull-down gate is coupled to VDD by a MIM capacitor, and the hold PMOS wins
        against every PMOS that can pull RESETB up.
      - powerup bench on the 1 us ramp at ss_cold
+
+Later findings
+--------------
+
+These cases were worked through the design after the first circuits ran, in the same
+way. Each is resolved below or listed as open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Steady brown-out. With VDD held between 0.9 and 1.5 V, below the level at which the
+       comparator can decide, RDY could let go of RESETB while OK is meaningless.
+     - Can release RESETB in a brown-out
+     - None needed at tt: the ready detector's reference and the comparator's tail copy
+       keep RESETB low on every step.
+     - benches/stairs.sp, 200 us a step, 25 mV steps from 0.9 to 1.5 V and back
+       (``make cases``): RESETB at most 0.0004 % of VDD at tt
+   * - 10
+     - Supply dropout. After VDD drops to 0 V for 1 us and returns, RESETB, the deglitch
+       capacitor and the pull-down gate still hold their charge.
+     - Breaks powerup_hold after a short dropout
+     - Discharge paths for RESETB, the deglitch capacitor and the pull-down gate.
+     - benches/dropout.sp with 1 us to 1 ms dropouts (``make cases``); open until the fix
+       lands (signoff/pending)
+   * - 11
+     - Bandgap start-up in the cold with the amplifier offset at 3 sigma. The false-state
+       check compares tb with VREF with a margin of about 55 mV at ss, -40 C.
+     - Can leave the bandgap in its zero-PTAT state
+     - Start-up lets go only once the core carries diode current (the tb against VREF
+       check).
+     - Not run yet with offset (signoff/pending)
+   * - 12
+     - Quarter taps multiply the amplifier's offset by four at VBG, about 3.5 % of VBG
+       for 1 mV at the taps before trim.
+     - Spreads the untrimmed threshold; its drift moves the frozen-code threshold
+     - Trim removes the offset at 27 C; its drift is budgeted at 1.0 mV at the comparator
+       input and within the +-0.4 % VREF bow.
+     - trim_27c over 16 mismatch samples; frozen-code mismatch samples not run yet
+       (signoff/pending)
+   * - 13
+     - Hysteresis with mismatch. A sample whose load rings are mismatched can fall below
+       20 mV at VDD.
+     - Can break hysteresis in one sample
+     - Degeneration resistors on the comparator's load groups (spread of 1.1 to 1.7 mV
+       at the input).
+     - The threshold bench measures the rising threshold as well in each of its 30
+       mismatch samples a corner and prints the hysteresis of each
