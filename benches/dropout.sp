@@ -28,7 +28,7 @@ Rpre preset 0 1k
 .control
 let back = 152e-6 + drop_us * 1e-6
 let stop = back + 150e-6
-tran 20n $&stop uic
+tran 100n $&stop uic
 meas tran resetb_before find v(resetb) at=149u
 * after the return: RESETB below 10 % of VDD while VDD rises through 0.9 to 1.5 V, then released
 let ratio = v(resetb) / (v(vdd) + 1e-3)
