@@ -33,9 +33,10 @@ class Setting:
     """Where the models and cells come from, and the corner of the run."""
 
     def __init__(self, header, netlist, workdir, corner, temp, vdd):
-        self.header = header
-        self.netlist = netlist
-        self.workdir = workdir
+        # ngspice runs inside the workdir, so every path it is given must be absolute
+        self.header = os.path.abspath(header)
+        self.netlist = os.path.abspath(netlist)
+        self.workdir = os.path.abspath(workdir)
         self.corner = corner
         self.temp = temp
         self.vdd = vdd

@@ -94,3 +94,11 @@ def test_decision_time_takes_longest_in_either_order():
     second = search_wave(20, trials=((11e-6, 13.5e-6), (21e-6, 22.5e-6)))
     assert bench.decision_time(first) == pytest.approx(2.5, abs=0.01)
     assert bench.decision_time(second) == pytest.approx(2.5, abs=0.01)
+
+
+def test_relative_workdir_made_absolute(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    setting = bench.Setting("h.spice", "n.spice", "runs/x", "tt", 27.0, 1.8)
+    assert setting.workdir == str(tmp_path / "runs" / "x")
+    assert setting.header == str(tmp_path / "h.spice")
+    assert setting.netlist == str(tmp_path / "n.spice")
