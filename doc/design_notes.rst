@@ -155,3 +155,8 @@ High bandgap state in a DC sweep after a transient
    power-up run from an all-zero state ends there too, but whether the high state is
    stable has not been shown. The command benches re-parse the circuit before the first
    DC sweep after a transient, and the state stays open in the design review table.
+
+Relative work folder
+   ``make trim`` passed its work folder as a relative path, and ngspice, which runs inside
+   that folder, found no circuit, so every ``alter`` failed. The benches make their paths
+   absolute before ngspice is started.
