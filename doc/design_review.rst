@@ -129,4 +129,12 @@ way. Each is resolved below or listed as open in signoff/pending.
      - Degeneration resistors on the comparator's load groups (spread of 1.1 to 1.7 mV
        at the input).
      - The threshold bench measures the rising threshold as well in each of its 30
-       mismatch samples a corner and prints the hysteresis of each
+       mismatch samples a corner and prints the hysteresis of each, which the row
+       hysteresis_mismatch of our own sign-off configuration holds to 20 to 60 mV
+   * - 14
+     - High bandgap state. A DC analysis that starts from the last point of a trim-search
+       transient finds VBG near VDD (1.69 V at 1.75 V, tt) with OK low at every level.
+     - Would hold RESETB low at a good supply, if the state is stable
+     - Open. Every transient from an all-zero supply and every transient after a search
+       lands at VBG = 0.500 V. No bench uses a DC analysis of the macro.
+     - Not run yet: a transient started in the high state at every corner
