@@ -25,8 +25,9 @@ Findings on the plan
      - Breaks trim_27c, trim_code and the function rows
      - PRESET raises SET on the comparator, which forces OK high while the trial code
        settles. OK can then fall only below the trial code's falling threshold.
-     - trim bench; trim searches held at 1.500 V and 1.620 V (``make trim`` with
-       ``LEVEL``), whose best codes sit near the ends of the range
+     - trim bench; trim searches held at 1.500 V and 1.620 V (``make trim LEVEL=1.500``
+       and ``LEVEL=1.620`` at tt). They found codes 8 and 31, equal to the exhaustive best
+       (code 8 falls at 1.4978 V, code 31 at 1.6115 V), in 30 cycles each
    * - 2
      - Comparator at 0.5 V common mode at ss, -40 C. The input PMOS needs a VSG near
        1.1 V there, so the tail starves at the trip point.
