@@ -45,4 +45,24 @@ XMNBUFFER HOLD TRIPPED VSS VSS sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.0784 a
 XMPDRIVER RESETB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNDRIVER RESETB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=3.08 l=0.15 ad=0.3844 as=1.33095 pd=2.48 ps=9.91
 
+* supply loss
+* A VDD that collapses within the comparator delay leaves RESETB and CHARGE near 0.6 V,
+* since they follow it down only through well diodes, and RESETB then rises with the ramp.
+* KEEP stores the supply, and GONE rises from it once VDD falls a PMOS VSG below KEEP,
+* turning on the two rings that empty them. Both KEEP PMOS sit in their own n-well on
+* KEEP, because a well on VDD would empty KEEP as VDD falls.
+* 0.2 pF, over ten times the load on GONE
+XCKEEP KEEP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* logic size, KEEP only follows VDD slowly
+XMPFILL KEEP KEEP VDD KEEP sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* short, to lift GONE while VDD is still falling
+XMPGONE GONE VDD KEEP KEEP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two l=4 rings in series hold GONE low at rest and stay weak against XMPGONE
+XMNIDLE1 GONE VDD IDLE VSS sky130_fd_pr__nfet_01v8 w=17.185 l=4 ad=0.0784 as=9.72135 pd=1.12 ps=68.79
+XMNIDLE2 IDLE VDD VSS VSS sky130_fd_pr__nfet_01v8 w=17.185 l=4 ad=0.0784 as=9.72135 pd=1.12 ps=68.79
+* smallest ring empties 1.84 pF from 1 V in about 0.2 us
+XMNLOSTCHARGE CHARGE GONE VSS VSS sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.0784 as=0.94335 pd=1.12 ps=7.19
+* driver ring size
+XMNLOSTRESETB RESETB GONE VSS VSS sky130_fd_pr__nfet_01v8 w=3.08 l=0.15 ad=0.3844 as=1.33095 pd=2.48 ps=9.91
+
 .ends sumtrip_dgl

@@ -37,6 +37,19 @@ XMPHOLD GATE READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XMNRELEASE GATE READY VSS VSS sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.0784 as=0.94335 pd=1.12 ps=7.19
 XCGATE VDD GATE sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* restart on supply loss
+* A VDD that collapses within the comparator delay couples GATE and ITC below ground, and
+* the next ramp would then find the detector ready with GATE short of the hold level.
+* KEEP stores the supply in its own n-well and lifts both as VDD goes, so the ramp starts
+* from the not-ready state of a cold start.
+* 0.5 pF against about 0.3 pF on GATE and ITC
+XCKEEP KEEP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* logic size, KEEP only follows VDD slowly
+XMPFILL KEEP KEEP VDD KEEP sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* short, for the most current from the small VSG left at ss, -40 C
+XMPLOST GATE VDD KEEP KEEP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPLOSTITC ITC VDD KEEP KEEP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * RESETB pull-down
 * 11.2 um ring: about 150 ohm at VGS 1.8 V, so a fully on dgl driver (40 uA) leaves RESETB
 * at 6 mV, and the ring still wins at 0.9 V, ss, -40 C where the driver is off

@@ -106,6 +106,18 @@ Reference that follows VDD
    1.2 V at ss, -40 C, so RDY would rise with a starved comparator tail. The reference is a
    peaking current source, which gives 0.090 and 0.080 uA there.
 
+Supply dropout that leaves the detector ready
+   The first supply-loss fix only emptied RESETB and the pull-down gate. At ss with a 1 us
+   dropout, ITC was left near 0 V, so READY rose with the returning VDD and XMNRELEASE
+   drained the pull-down gate again (0.05 V on the ramp). RESETB stayed low only because
+   nothing pulled it up. ITC is now lifted from KEEP as well, and the gate follows the ramp
+   (0.86 V at VDD = 0.58 V, ss).
+
+Discharge through existing nodes
+   Pulling HOLD and DISCHARGE up from the stored supply would not work, because the drains
+   of their PMOS sit in wells on VDD and clamp them a diode above VDD, which drains KEEP.
+   The supply-loss pull-downs are separate rings gated by GONE.
+
 Deglitch delay
 --------------
 

@@ -105,9 +105,14 @@ way. Each is resolved below or listed as open in signoff/pending.
      - Supply dropout. After VDD drops to 0 V for 1 us and returns, RESETB, the deglitch
        capacitor and the pull-down gate still hold their charge.
      - Breaks powerup_hold after a short dropout
-     - Discharge paths for RESETB, the deglitch capacitor and the pull-down gate.
-     - benches/dropout.sp with 1 us to 1 ms dropouts (``make cases``); open until the fix
-       lands (signoff/pending)
+     - A stored supply (KEEP) in each of sumtrip_dgl and sumtrip_rdy. As VDD collapses,
+       it turns on rings that empty RESETB and the deglitch capacitor, and lifts the
+       pull-down gate and ITC back from below ground, so the return ramp starts as a cold
+       start does.
+     - benches/dropout.sp with 1, 10, 100 and 1000 us dropouts, rows dropout_hold and
+       dropout_release of our own configuration. Block runs with ``scripts/block.py`` at
+       tt, ss and ff: RESETB at most 0.006 % of VDD (59.5 % at tt and 65.7 % at ss before
+       the fix, 1 us dropout), release 39.1 to 51.7 us
    * - 11
      - Bandgap start-up in the cold with the amplifier offset at 3 sigma. The false-state
        check compares tb with VREF with a margin of about 55 mV at ss, -40 C.

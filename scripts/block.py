@@ -38,6 +38,8 @@ def main():
     process, temp, vdd = PROCESS[args.corner]
     temp = temp if args.temp is None else args.temp
     vdd = vdd if args.vdd is None else args.vdd
+    # ngspice runs inside the workdir, so the paths it is given must be absolute
+    args.workdir = os.path.abspath(args.workdir)
     with open(args.deck) as handle:
         title, *body = handle.read().splitlines(keepends=True)
 
