@@ -118,16 +118,23 @@ way. Each is resolved below or listed as open in signoff/pending.
        check compares tb with VREF with a margin of about 55 mV at ss, -40 C.
      - Can leave the bandgap in its zero-PTAT state
      - Start-up lets go only once the core carries diode current (the tb against VREF
-       check).
-     - Not run yet with offset (signoff/pending)
+       check). Open: with the offset of one sign, VBG falls to 0.369 V, tb then sits at
+       VREF in the cold, and the check lets the start-up kick a running core again and
+       again (VBG spikes from 0.364 to 0.44 V every 100 to 200 us).
+     - benches/blocks/bgr_offset.sp at ss, -40 C with 5.9 mV (3 sigma) on the pair, each
+       sign, 1 ms and 1 us ramps. Negative sign: VBG 0.618 V, valid from 1.20 V, settles
+       in 5.7 us. Positive sign: never settles within 1 % (signoff/pending)
    * - 12
      - Quarter taps multiply the amplifier's offset by four at VBG, about 3.5 % of VBG
        for 1 mV at the taps before trim.
      - Spreads the untrimmed threshold; its drift moves the frozen-code threshold
-     - Trim removes the offset at 27 C; its drift is budgeted at 1.0 mV at the comparator
-       input and within the +-0.4 % VREF bow.
-     - trim_27c over 16 mismatch samples; frozen-code mismatch samples not run yet
-       (signoff/pending)
+     - Not fixed. Trim can remove an offset only within its span, and the offset's drift is
+       not in the frozen-code budget.
+     - benches/blocks/bgr_offset.sp at ss, -40 C: 3 sigma of input offset (5.9 mV, from
+       the kit's matching constants) moves VBG from 0.500 V to 0.369 and 0.618 V, -26 and
+       +24 %, far beyond the +-5 % trim span. Open: the pair and load rings need about
+       fifty times the area for a 3 sigma spread within the span (signoff/pending).
+       trim_27c and untrimmed_spread over their mismatch samples in sign-off
    * - 13
      - Hysteresis with mismatch. A sample whose load rings are mismatched can fall below
        20 mV at VDD.
