@@ -132,8 +132,8 @@ way. Each is resolved below or listed as open in signoff/pending.
        not in the frozen-code budget.
      - benches/blocks/bgr_offset.sp at ss, -40 C: 3 sigma of input offset (5.9 mV, from
        the kit's matching constants) moves VBG from 0.500 V to 0.369 and 0.618 V, -26 and
-       +24 %, far beyond the +-5 % trim span. Open: the pair and load rings need about
-       fifty times the area for a 3 sigma spread within the span (signoff/pending).
+       +24 %, far beyond the +-5 % trim span. Open: the pair and load rings need at least
+       twenty-five times their area before a 3 sigma spread fits the span alone (signoff/pending).
        trim_27c and untrimmed_spread over their mismatch samples in sign-off
    * - 13
      - Hysteresis with mismatch. A sample whose load rings are mismatched can fall below
