@@ -34,6 +34,13 @@ Zero-PTAT false state
    The check first read tap ta, whose 70 fF sat on the positive-feedback tap and cut the
    phase margin from 63 to 34 degrees, so it reads tb.
 
+Start-up check without margin at 3 sigma offset (open)
+   With +5.9 mV on the amplifier pair at ss, -40 C, VBG settles near 0.369 V, and tb (a
+   quarter of eb, 0.183 V) then sits at VREF (0.184 V). The false-state check
+   flips back and forth and the start-up kicks the running core, so VBG spikes to 0.44 V
+   every 100 to 200 us. Not fixed yet: the offset itself must shrink first, and the check
+   then needs a margin that holds at 3 sigma.
+
 Slow false-state check
    A check built from l=4 rings was slow and left a 1.6 % VBG overshoot several
    microseconds long. It uses l=1 rings and a w=1 l=1 pair.
