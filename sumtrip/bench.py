@@ -16,6 +16,7 @@ COSIM = os.path.join(ROOT, "build", "cosim", "trim_cosim.so")
 TARGET = 1.560
 RAIL = 1.56
 PERIOD = 1e-6
+WIDE_RAMP = (1.98, 1.15)
 HOLD = 12e-6
 LEAF_CELLS = ("sumtrip_bgr", "sumtrip_bias", "sumtrip_div", "sumtrip_cmp", "sumtrip_rdy", "sumtrip_dgl")
 
@@ -273,11 +274,28 @@ class Macro:
         the held steps."""
         self.set_code(code)
         self.test_pins()
+        # a fall in the first 40 mV may be a decision left over from the start, not a threshold
+        try:
+            return self._ramp_reading(top, bottom, rate, trusted_after=2e-6 + 0.04 / rate)
+        except measure.MeasureError:
+            pass
+
+        # Mismatch in the bandgap amplifier can move a threshold out of the usual ramp,
+        # so the whole supply range is swept before we give up.
+        try:
+            return self._ramp_reading(WIDE_RAMP[0], WIDE_RAMP[1], rate)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"code {code}: OK does not fall between {WIDE_RAMP[0]} and "
+                                       f"{WIDE_RAMP[1]} V ({error})") from None
+
+    def _ramp_reading(self, top, bottom, rate, trusted_after=2e-6):
         span = (top - bottom) / rate
         self.supply(top, [(0, top), (2e-6, top), (2e-6 + span, bottom)])
         wave = self.transient(2e-6 + span, 50e-9)
         time = wave["time"]
         fall = measure.ratio_crossing(time, wave["ok"], wave["vdd"], 0.5, "fall", 2e-6)
+        if fall < trusted_after:
+            raise measure.MeasureError(f"OK fell {fall * 1e6:.1f} us into the ramp, too early to read")
         return measure.level_at(time, wave["vdd"], fall)
 
     def search(self, level=TARGET, resistance=100.0):

@@ -102,3 +102,55 @@ def test_relative_workdir_made_absolute(tmp_path, monkeypatch):
     assert setting.workdir == str(tmp_path / "runs" / "x")
     assert setting.header == str(tmp_path / "h.spice")
     assert setting.netlist == str(tmp_path / "n.spice")
+
+
+class RampMacro(bench.Macro):
+    """The macro's ramp reading on synthetic waveforms: OK is high above a threshold."""
+
+    def __init__(self, threshold, leftover_fall=None):
+        self.threshold = threshold
+        self.leftover_fall = leftover_fall
+        self.ramps = []
+
+    def set_code(self, code):
+        pass
+
+    def test_pins(self, tm_rise=None, clock_start=None):
+        pass
+
+    def supply(self, start, points, resistance=1.0):
+        self.points = points
+
+    def transient(self, stop, step=10e-9):
+        time = np.arange(0.0, stop, step)
+        times, levels = zip(*self.points)
+        vdd = np.interp(time, times, levels)
+        ok = np.where(vdd > self.threshold, RAIL, 0.0)
+        if self.leftover_fall is not None and not self.ramps:
+            ok = np.where(time < self.leftover_fall, RAIL, ok)
+        self.ramps.append((levels[0], levels[-1]))
+        return {"time": time, "vdd": vdd, "ok": ok}
+
+
+def test_ramp_threshold_inside_the_usual_ramp():
+    macro = RampMacro(1.55)
+    assert macro.ramp_threshold(16) == pytest.approx(1.55, abs=1e-3)
+    assert macro.ramps == [(1.75, 1.35)]
+
+
+@pytest.mark.parametrize("threshold", [1.25, 1.90])
+def test_ramp_threshold_outside_takes_the_wide_ramp(threshold):
+    macro = RampMacro(threshold)
+    assert macro.ramp_threshold(0) == pytest.approx(threshold, abs=1e-3)
+    assert macro.ramps == [(1.75, 1.35), bench.WIDE_RAMP]
+
+
+def test_ramp_threshold_ignores_a_fall_left_from_the_start():
+    macro = RampMacro(1.85, leftover_fall=3e-6)
+    assert macro.ramp_threshold(0) == pytest.approx(1.85, abs=1e-3)
+    assert macro.ramps == [(1.75, 1.35), bench.WIDE_RAMP]
+
+
+def test_ramp_threshold_out_of_the_supply_range_fails():
+    with pytest.raises(MeasureError, match="does not fall"):
+        RampMacro(2.1).ramp_threshold(0)
