@@ -8,7 +8,7 @@ NGSPICE_SCRIPTS ?= $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngs
 
 COSIM := build/cosim/trim_cosim.so
 
-.PHONY: all cosim elt gmid headroom test typ trim cases blocks signoff clean
+.PHONY: all cosim elt gmid headroom test typ trim cases blocks signoff results clean
 
 all: cosim
 
@@ -54,7 +54,11 @@ blocks:
 	done
 
 signoff: cosim
-	signoff run signoff/sumtrip.toml
+	signoff run signoff/sumtrip.toml | tee build/signoff.log
+
+# doc/results.rst from the last sign-off run; RUN names it and CI_MINUTES is its length
+results:
+	$(PYTHON) scripts/results.py --run "$(RUN)" --ci-minutes $(CI_MINUTES)
 
 clean:
 	rm -rf build runs
