@@ -54,7 +54,8 @@ blocks:
 	done
 
 signoff: cosim
-	signoff run signoff/sumtrip.toml | tee build/signoff.log
+	mkdir -p build
+	signoff run signoff/sumtrip.toml > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; exit $$status
 
 # doc/results.rst from the last sign-off run; RUN names it and CI_MINUTES is its length
 results:
