@@ -63,6 +63,8 @@ and the `signoff` command. Python packages are in requirements.txt.
 | `make typ` | whole macro on transistors: 0 to 1.8 V over 100 us, brown-out step, trim search, falling threshold at the found code |
 | `make trim CORNER=ss TEMP=-40` | TM up, VDD 1.560 V through 100 ohm, found code beside the exhaustive best (`LEVEL=1.500` holds another VDD) |
 | `make blocks CORNER=tt` | every block testbench at one corner |
+| `make cases CORNER=tt` | steady brown-out staircase and supply dropouts of 1 us to 1 ms |
+| `make results RUN="..." CI_MINUTES=N` | doc/results.rst from the last sign-off run |
 | `make gmid`, `make elt` | gm/ID tables, ring NMOS menu |
 | `make signoff` | the whole sign-off |
 
