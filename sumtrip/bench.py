@@ -240,8 +240,11 @@ class Macro:
     def tripped(self, level, hold=HOLD):
         """Held at a level from 0.1 V above: is RESETB asserted at the end?"""
         wave, vdd = self.held(level, level + 0.1, hold)
+
+        # RESETB already low 0.1 V above is asserted here too. This happens where the ready
+        # detector, not the comparator, sets the falling threshold (a low sample in the cold).
         if measure.level_at(wave["time"], wave["resetb"], 1e-6) < 0.5 * (level + 0.1):
-            raise SpiceError(f"RESETB not high before the step to {level:.4f} V")
+            return True
         return measure.level_at(wave["time"], wave["resetb"], wave["time"][-1]) < 0.5 * vdd
 
     def risen(self, level, hold=HOLD):
@@ -375,12 +378,13 @@ def threshold_at_rest(macro, code, guess=None, window=8e-3):
     window widens if the threshold is not inside it."""
     if guess is None:
         guess = macro.ramp_threshold(code) + 0.008
-    for width in (window, 4 * window):
+    widths = (window, 4 * window, 16 * window)
+    for width in widths:
         try:
             return macro.falling_threshold(code, guess - width, guess + width)
         except measure.MeasureError:
             continue
-    raise SpiceError(f"code {code}: no falling threshold within {4 * window * 1e3:.0f} mV of {guess:.4f} V")
+    raise SpiceError(f"code {code}: no falling threshold within {widths[-1] * 1e3:.0f} mV of {guess:.4f} V")
 
 
 def exhaustive_best(macro, target=TARGET, nearest=4):

@@ -154,3 +154,38 @@ def test_ramp_threshold_ignores_a_fall_left_from_the_start():
 def test_ramp_threshold_out_of_the_supply_range_fails():
     with pytest.raises(MeasureError, match="does not fall"):
         RampMacro(2.1).ramp_threshold(0)
+
+
+class HeldMacro(bench.Macro):
+    """Held steps on a macro whose RESETB is asserted below the higher of two levels."""
+
+    def __init__(self, comparator, ready):
+        self.asserted_below = max(comparator, ready)
+
+    def set_code(self, code):
+        pass
+
+    def held(self, level, start, hold=bench.HOLD):
+        time = np.array([0.0, 1e-6, 2e-6, 2e-6 + hold])
+        vdd = np.array([start, start, level, level])
+        high = [start >= self.asserted_below] * 2 + [level >= self.asserted_below] * 2
+        resetb = np.where(high, vdd, 0.0)
+        return {"time": time, "vdd": vdd, "resetb": resetb}, level
+
+
+@pytest.mark.parametrize("comparator, ready", [(1.55, 1.20), (1.26, 1.36)])
+def test_threshold_at_rest_is_the_higher_of_comparator_and_ready(comparator, ready):
+    macro = HeldMacro(comparator, ready)
+    found = bench.threshold_at_rest(macro, 16, guess=comparator + 0.008)
+    assert found == pytest.approx(max(comparator, ready), abs=0.2e-3)
+
+
+def test_tripped_when_resetb_is_already_low_above():
+    macro = HeldMacro(1.26, 1.36)
+    assert macro.tripped(1.30)
+    assert not macro.tripped(1.40)
+
+
+def test_threshold_at_rest_far_from_the_guess_fails():
+    with pytest.raises(bench.SpiceError, match="no falling threshold within 128 mV"):
+        bench.threshold_at_rest(HeldMacro(1.55, 1.0), 16, guess=1.30)

@@ -27,17 +27,17 @@ def test_table_rows_in_order(tmp_path):
 def test_render_names_rows_and_keeps_misses(tmp_path):
     rows = results.read_table(write(tmp_path / "table.md", TABLE))
     names = {"supply current at 1.8 V": "quiescent", "falling threshold after trim": "trim_27c"}
-    text = results.render(rows, names, "the CI run", "SIGNOFF OPEN x", {"cpu_s": 357.0, "decision_us": 3.384}, 95)
+    text = results.render(rows, names, "the CI run", "SIGNOFF OPEN x", {"cpu_s": 357.0, "decision_us": 3.384, "transients": 34.0}, 95)
     assert "* - quiescent" in text and "* - trim_27c" in text
     assert text.index("quiescent") < text.index("trim_27c")
     assert "missed on the schematic" in text
-    assert "357 s" in text and "3.38 us" in text and "95 minutes" in text
+    assert "357 s" in text and "3.38 us" in text and "95 minutes" in text and "34 transients" in text
 
 
 def test_unknown_row_fails(tmp_path):
     rows = results.read_table(write(tmp_path / "table.md", TABLE))
     with pytest.raises(results.ResultsError, match="no \\[\\[spec\\]\\] row"):
-        results.render(rows, {}, "run", "SIGNOFF OPEN", {"cpu_s": 1.0, "decision_us": 1.0}, 1)
+        results.render(rows, {}, "run", "SIGNOFF OPEN", {"cpu_s": 1.0, "decision_us": 1.0, "transients": 1.0}, 1)
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):
