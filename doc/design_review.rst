@@ -49,7 +49,8 @@ Findings on the plan
      - Five cycles a bit, a 4 us decision window, 31 of 40 cycles. Every threshold in
        a figure is found at rest.
      - trim_code at every corner; the trim bench prints its longest decision time
-       (``decision_us``)
+       (``decision_us``), 3.38 us at tt in the sign-off of .ci/run on commit f29d575, and
+       2.96 us with VDD held at 1.500 V (``make trim LEVEL=1.500``)
    * - 5
      - Frozen-code budget that left out the trim error at 27 C: -40.5 mV against -40 mV.
      - Breaks tempco_frozen on paper
@@ -140,10 +141,12 @@ way. Each is resolved below or listed as open in signoff/pending.
        20 mV at VDD.
      - Can break hysteresis in one sample
      - Degeneration resistors on the comparator's load groups (spread of 1.1 to 1.7 mV
-       at the input).
+       at the input). Not enough yet: the load groups must be sized for about 0.5 mV.
      - The threshold bench measures the rising threshold as well in each of its 30
        mismatch samples a corner and prints the hysteresis of each, which the row
-       hysteresis_mismatch of our own sign-off configuration holds to 20 to 60 mV
+       hysteresis_mismatch of our own sign-off configuration holds to 20 to 60 mV. The
+       sign-off on commit f29d575 gave 22.35 mV at tt sample 1 and 60.20 mV at tt sample 4,
+       so the case held and stays open (signoff/pending)
    * - 14
      - High bandgap state. A DC analysis that starts from the last point of a trim-search
        transient finds VBG near VDD (1.69 V at 1.75 V, tt) with OK low at every level.
