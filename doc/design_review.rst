@@ -101,7 +101,8 @@ way. Each is resolved below or listed as open in signoff/pending.
      - None needed at tt: the ready detector's reference and the comparator's tail copy
        keep RESETB low on every step.
      - benches/stairs.sp, 200 us a step, 25 mV steps from 0.9 to 1.5 V and back
-       (``make cases``): RESETB at most 0.0004 % of VDD at tt
+       (``make cases``), row brownout_stairs of our own configuration: RESETB at most
+       0.0008 % of VDD over the three corners in the sign-off on commit f29d575
    * - 10
      - Supply dropout. After VDD drops to 0 V for 1 us and returns, RESETB, the deglitch
        capacitor and the pull-down gate still hold their charge.
@@ -113,7 +114,8 @@ way. Each is resolved below or listed as open in signoff/pending.
      - benches/dropout.sp with 1, 10, 100 and 1000 us dropouts, rows dropout_hold and
        dropout_release of our own configuration. Block runs with ``scripts/block.py`` at
        tt, ss and ff: RESETB at most 0.006 % of VDD (59.5 % at tt and 65.7 % at ss before
-       the fix, 1 us dropout), release 39.1 to 51.7 us
+       the fix, 1 us dropout), release 39.1 to 51.7 us. The sign-off on commit f29d575
+       gave at most 0.0015 % and 37.9 to 50.2 us over the three corners
    * - 11
      - Bandgap start-up in the cold with the amplifier offset at 3 sigma. The false-state
        check compares tb with VREF with a margin of about 55 mV at ss, -40 C.
