@@ -82,8 +82,9 @@ Findings on the plan
 Later findings
 --------------
 
-These cases were worked through the design after the first circuits ran, in the same
-way. Each is resolved below or listed as open in signoff/pending.
+Cases 9 to 13 came from a second reading of the plan and the specification, and each was
+then run on the first circuits. Case 14 was met while building the benches. Each is resolved
+below or listed as open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
