@@ -148,8 +148,8 @@ below or listed as open in signoff/pending.
      - The threshold bench measures the rising threshold as well in each of its 30
        mismatch samples a corner and prints the hysteresis of each, which the row
        hysteresis_mismatch of our own sign-off configuration holds to 20 to 60 mV. The
-       sign-off on commit f29d575 gave 22.35 mV at tt sample 1 and 60.20 mV at tt sample 4,
-       so the case held and stays open (signoff/pending)
+       sign-off on commit 293fde5 gave 14.21 to 69 mV over the 90 samples, 8 of them
+       outside, so the case held and stays open (signoff/pending)
    * - 14
      - High bandgap state. A DC analysis that starts from the last point of a trim-search
        transient finds VBG near VDD (1.69 V at 1.75 V, tt) with OK low at every level.

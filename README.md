@@ -28,6 +28,36 @@ output OK goes to the trim logic directly and to RESETB through a deglitch delay
 slows only the release. A ready detector holds RESETB low from VDD = 0.9 V until the
 comparator's tail current is up.
 
+## Results
+
+Figures from the sign-off run in `.ci/run` on a clean clone of commit 293fde5, on the
+schematic netlists at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C)
+corners. The whole table, with every row's limit and status, is in doc/results.rst.
+
+| row | figure | limit | status |
+|---|---|---|---|
+| function_typ (trimmed falling threshold, tt) | 1.5571 V | 1.548 to 1.572 V | met |
+| function_corners | 1.5567 to 1.5582 V | 1.548 to 1.572 V | met |
+| trim_27c (16 mismatch samples a corner) | 1.4122 to 1.6777 V, 27 of 48 outside | 1.548 to 1.572 V | missed, pending |
+| tempco_frozen (-40, 85, 125 C) | 1.5535 to 1.5574 V | 1.52 to 1.60 V | met |
+| hysteresis | 40.4 to 48.3 mV | 20 to 60 mV | met |
+| hysteresis_mismatch (own row, 30 samples a corner) | 14.2 to 69 mV, 8 of 90 outside | 20 to 60 mV | missed, pending |
+| brownout_stairs, dropout_hold (own rows) | at most 0.0008 and 0.0015 % of VDD | 10 % | met |
+| powerup_hold (1 us, 100 us, 1 ms ramps) | at most 0.0048 % of VDD | 10 % | met |
+| powerup_release | 34.3 to 54.5 us | 20 to 80 us | met |
+| brownout_assert | at most 2.45 us | 5 us | met |
+| trim_code, trim_cycles | -1 to 0 codes, 30 cycles | +-1 code, 40 cycles | met |
+| quiescent (1.8 V, tt, 27 C, from a transient) | 6.61 uA | 16 uA | met |
+| bandgap_loop_pm (1.35 and 1.98 V) | at least 66.4 deg | 45 deg | met |
+| bandgap_startup, bandgap_startup_fast | valid from 1.198 V, settles in 5.64 us | 1.35 V, 10 us | met |
+| ripple_immunity (stretch) | 0 false resets | 0 | met |
+| untrimmed_spread (stretch) | 125 % of 1.560 V (ss_cold) | 4 % (3 sigma) | missed, pending |
+| model_agreement, logic_bench, logic_reset, flow_routed, flow_slack | not built yet | | pending |
+
+The same run took 90 minutes on 8 cores, against a plan of about 30, and one trim run at tt
+took 342 s of CPU time. The mismatch rows miss because the bandgap amplifier's offset is
+multiplied at its quarter taps, which is the next work on the circuit.
+
 ## Pins
 
 | pin | direction | function |
@@ -80,7 +110,3 @@ locked in signoff/sumtrip.limits.toml. The last line of its output is the verdic
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, signoff/pending, which also names every part of the specification that is not built
 yet.
-
-## Results
-
-See doc/results.rst for the figures, each with the run that made it.
