@@ -2,12 +2,15 @@
 
 import argparse
 import os
-import re
 import sys
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+from sumtrip import spice  # noqa: E402
+
 CONFIGS = ("signoff/sumtrip.limits.toml", "signoff/sumtrip.toml")
+TRIM_FIGURES = ("cpu_s", "decision_us", "transients")
 
 
 class ResultsError(Exception):
@@ -43,16 +46,12 @@ def read_table(path):
     return rows
 
 
-def bench_figures(path):
-    """'name = number' lines that a command bench printed."""
+def trim_figures(path):
+    """The figures of the trim run that the page quotes, as the bench printed them."""
     if not os.path.isfile(path):
         raise ResultsError(f"{path} is missing")
-    figures = {}
-    for line in open(path):
-        match = re.fullmatch(r"\s*(\w+) = (-?[0-9.eE+-]+)\s*", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    with open(path) as handle:
+        return spice.figures(handle.read(), TRIM_FIGURES)
 
 
 def verdict(path):
@@ -100,13 +99,10 @@ def main():
     args = parser.parse_args()
     try:
         rows = read_table(os.path.join(args.signoff, "spec", "table.md"))
-        trim = bench_figures(os.path.join(args.signoff, "spec", "trim", "tt", "command.log"))
-        for name in ("cpu_s", "decision_us", "transients"):
-            if name not in trim:
-                raise ResultsError(f"the trim run at tt printed no {name}")
+        trim = trim_figures(os.path.join(args.signoff, "spec", "trim", "tt", "command.log"))
         text = render(rows, row_names([os.path.join(ROOT, path) for path in CONFIGS]), args.run,
                       verdict(args.log), trim, args.ci_minutes)
-    except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (ResultsError, spice.SpiceError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"results: {error}")
     with open(args.out, "w") as handle:
         handle.write(text)

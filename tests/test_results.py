@@ -49,9 +49,14 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         results.read_table(write(tmp_path / "short.md", TABLE + "| only | two |\n"))
 
 
-def test_bench_figures_and_verdict(tmp_path):
-    figures = results.bench_figures(write(tmp_path / "command.log", "trim at tt\ncpu_s = 357.0\ncode_error = -1\n"))
-    assert figures == {"cpu_s": 357.0, "code_error": -1.0}
+def test_trim_figures_and_verdict(tmp_path):
+    log = "trim at tt\ncpu_s = 357.0\ncode_error = -1\ndecision_us = 3.384\ntransients = 34\n"
+    figures = results.trim_figures(write(tmp_path / "command.log", log))
+    assert figures == {"cpu_s": 357.0, "decision_us": 3.384, "transients": 34.0}
+    with pytest.raises(results.spice.SpiceError, match="not printed: transients"):
+        results.trim_figures(write(tmp_path / "short.log", "cpu_s = 357.0\ndecision_us = 3.384\n"))
+    with pytest.raises(results.ResultsError, match="missing"):
+        results.trim_figures(str(tmp_path / "none.log"))
     assert results.verdict(write(tmp_path / "log", "x\nSIGNOFF OPEN sumtrip\n")) == "SIGNOFF OPEN sumtrip"
     with pytest.raises(results.ResultsError, match="verdict"):
         results.verdict(write(tmp_path / "cut", "PASS lock\n"))
