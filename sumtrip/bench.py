@@ -238,7 +238,7 @@ class Macro:
         return wave, vdd
 
     def tripped(self, level, hold=HOLD):
-        """Held at a level from 0.1 V above: is RESETB asserted at the end?"""
+        """Held at a level from 0.1 V above: is RESETB asserted at the end, or already at the start?"""
         wave, vdd = self.held(level, level + 0.1, hold)
 
         # RESETB already low 0.1 V above is asserted here too. This happens where the ready
