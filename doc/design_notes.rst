@@ -182,7 +182,8 @@ Relative work folder
 
 Thresholds outside the usual ramp
    In mismatch samples the bandgap amplifier's offset moved the mid-code threshold to
-   1.35 and 1.77 V, outside the 1.75 to 1.35 V ramp that places the held steps, and the trim
+   1.35 and 1.77 V (threshold bench, tt samples 1 and 4, in the sign-off on commit f29d575),
+   outside the 1.75 to 1.35 V ramp that places the held steps, and the trim
    and threshold benches stopped with no figure. The ramp is repeated over the whole supply
    range (1.98 to 1.15 V) when the usual one finds no fall.
 
@@ -190,4 +191,6 @@ Ready detector setting the threshold
    In ss_cold sample 22 the comparator's threshold lies near 1.26 V, and RESETB was already
    low at the held step's start level 0.1 V above it, which the threshold bench took as an
    error. A RESETB that is low above the level is now counted as asserted at the level, so
-   the bisection finds the higher of the comparator and ready thresholds (1.3036 V there).
+   the bisection finds the higher of the comparator and ready thresholds (1.3036 V there,
+   benches/thresh.py run alone with that sample's sign-off header). The sign-off on commit
+   293fde5 measured every sample.
