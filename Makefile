@@ -8,7 +8,7 @@ NGSPICE_SCRIPTS ?= $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngs
 
 COSIM := build/cosim/trim_cosim.so
 
-.PHONY: all cosim elt gmid headroom test typ trim cases blocks signoff results clean
+.PHONY: all cosim elt gmid headroom test typ trim cases blocks signoff results tempco-mismatch crossings core core-png clean
 
 all: cosim
 
@@ -27,6 +27,9 @@ elt:
 
 gmid:
 	$(PYTHON) scripts/gmid.py --menu tables/elt.csv --out tables
+	$(MAKE) headroom
+
+headroom:
 	$(PYTHON) scripts/headroom.py --out doc/headroom.rst
 
 test:
@@ -53,9 +56,33 @@ blocks:
 		$(PYTHON) scripts/block.py $$deck --corner $(CORNER) --workdir runs/blocks_$(CORNER) || exit 1; \
 	done
 
-signoff: cosim
+# frozen-code threshold over mismatch samples, too long for CI; RUN names the run in doc/
+tempco-mismatch: cosim
+	$(PYTHON) scripts/tempco_mismatch.py --run "$(RUN)"
+
+# each block's bench at the crossed corners, too long for CI; RUN names the run in doc/
+crossings:
+	$(PYTHON) scripts/crossings.py --run "$(RUN)"
+
+# the drawn core: one gdstk script a cell
+CORE_CELLS := cmp bias rdy
+
+core: $(CORE_CELLS:%=build/gds/sumtrip_%.gds)
+
+build/gds/sumtrip_%.gds: scripts/core_%.py scripts/devices.py scripts/ring_nmos.py
+	mkdir -p build/gds
+	$(PYTHON) scripts/core_$*.py --out $@
+
+core-png: core
+	for cell in $(CORE_CELLS); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/gds/sumtrip_$$cell.gds -rd out=doc/sumtrip_$$cell.png || exit 1; \
+	done
+
+signoff: cosim core
 	mkdir -p build
-	signoff run signoff/sumtrip.toml > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; exit $$status
+	signoff run signoff/sumtrip_core.toml > build/signoff_core.log 2>&1; status=$$?; cat build/signoff_core.log; \
+	signoff run signoff/sumtrip.toml > build/signoff.log 2>&1; macro=$$?; cat build/signoff.log; \
+	test $$status -eq 0 -a $$macro -eq 0
 
 # doc/results.rst from the last sign-off run; RUN names it and CI_MINUTES is its length
 results:

@@ -5,8 +5,8 @@
 * point, so T = Zopen / Zclosed - 1 and pm_deg = 180 + phase(T) where |T| = 1.
 vsup sup 0 {vdd}
 rsup sup vdd 1
-xclosed vdd 0 vbgc vrefc pbc sumtrip_bgr
-xopen vdd 0 vbgo vrefo pbo sumtrip_bgr
+xclosed vdd 0 vbgc vrefc pbc validc sumtrip_bgr
+xopen vdd 0 vbgo vrefo pbo valido sumtrip_bgr
 
 iclosed 0 xclosed.amp dc 0 ac 1
 iopen 0 xopen.amp dc 0 ac 1

@@ -25,16 +25,22 @@ Rpre preset 0 1k
 .control
 tran 20n 260u uic
 meas tran resetb_before find v(resetb) at=149u
-meas tran tlow when v(resetb)=0.145 fall=last
-let assert_us = (tlow - 150e-6) * 1e6
-meas tran resetb_after max v(resetb) from=tlow to=260u
+meas tran resetb_low min v(resetb) from=150u to=260u
 * RESETB must be up before the step, and must stay down after its last fall
-if resetb_before < 1.62
-  echo "brownout: RESETB was not released before the step"
+if resetb_low < 0.145
+  meas tran tlow when v(resetb)=0.145 fall=last
+  let assert_us = (tlow - 150e-6) * 1e6
+  meas tran resetb_after max v(resetb) from=tlow to=260u
+  if resetb_after > 0.15
+    echo "brownout: RESETB rose again after the step"
+    let assert_us = 1000
+  end
+else
+  echo "brownout: RESETB never fell after the step"
   let assert_us = 1000
 end
-if resetb_after > 0.15
-  echo "brownout: RESETB rose again after the step"
+if resetb_before < 1.62
+  echo "brownout: RESETB was not released before the step"
   let assert_us = 1000
 end
 print assert_us

@@ -42,11 +42,29 @@ let ratio = v(resetb) / (v(vdd) + 1e-3)
 meas tran t09 when v(vdd)=0.9 rise=1
 meas tran tcross when v(vdd)=$vrise rise=1
 meas tran ratio_max max ratio from=t09 to=tcross
-meas tran trelease when v(resetb)=0.9 rise=1
 let resetb_max_pct = ratio_max * 100
+
+* rising edges of RESETB through half of VDD once VDD is above 0.5 V
+let half = v(resetb) - 0.5 * v(vdd)
+let count = length(half)
+let above = (half gt 0) * (v(vdd) gt 0.5)
+let edges = above[1, count - 1] * (1 - above[0, count - 2])
+let rises = floor(mean(edges) * length(edges) + 0.5)
+
+* a release that never comes reads as 1 ms
+let trelease = tcross + 1m
+meas tran half_max max half from=t09
+if half_max > 0
+  meas tran trelease when half=0 rise=1 td=t09
+end
 let release_us = (trelease - tcross) * 1e6
+if rises <> 1
+  echo "powerup: RESETB rose through half of VDD $&rises times, not once"
+  let release_us = 1000
+end
 echo "vrise_v = $vrise"
 print resetb_max_pct
+print rises
 print release_us
 .endc
 .end

@@ -1,11 +1,11 @@
 * sumtrip_bgr start-up on a slow and a fast supply ramp
 vslow supslow 0 pwl(0 0 1m {vdd})
 rslow supslow vddslow 1
-xslow vddslow 0 vbgslow vrefslow pbslow sumtrip_bgr
+xslow vddslow 0 vbgslow vrefslow pbslow validslow sumtrip_bgr
 
 vfast supfast 0 pwl(0 0 1u {vdd})
 rfast supfast vddfast 1
-xfast vddfast 0 vbgfast vreffast pbfast sumtrip_bgr
+xfast vddfast 0 vbgfast vreffast pbfast validfast sumtrip_bgr
 
 .save v(vddslow) v(vbgslow) v(vbgfast)
 .tran 20n 1.2m 0 200n

@@ -17,8 +17,14 @@ def main():
         setting = bench.Setting.from_environment(args.workdir)
         macro = bench.Macro(setting, "thresh")
         try:
-            vfall = bench.threshold_at_rest(macro, MID_CODE)
-            vrise = macro.rising_threshold(MID_CODE, vfall + 0.005, vfall + 0.09)
+            # both thresholds from OK, so that the hysteresis is the comparator's in the macro
+            vfall = bench.threshold_at_rest(macro, MID_CODE, signal="ok")
+            # The rising window stays 15 mV inside code 31's falling threshold (4.7 % above
+            # code 16's), which presets OK low for each trial.
+            try:
+                vrise = macro.rising_threshold(MID_CODE, vfall + 0.015, vfall + 0.058)
+            except measure.MeasureError:
+                vrise = macro.rising_threshold(MID_CODE, vfall + 0.005, vfall * 1.047 - 0.008)
         finally:
             macro.close()
     except (SpiceError, measure.MeasureError) as error:
@@ -29,7 +35,7 @@ def main():
     print(f"vfall_v = {vfall:.5f}")
     print(f"vrise_v = {vrise:.5f}")
     print(f"hyst_mv = {(vrise - vfall) * 1e3:.2f}")
-    print(f"vfall_pct = {vfall / bench.TARGET * 100:.4f}")
+    print(f"vfall_error_pct = {(vfall / bench.TARGET - 1) * 100:.4f}")
     print(f"cpu_s = {bench.child_cpu_seconds():.1f}")
     bench.cleanup(setting.workdir)
 

@@ -16,22 +16,30 @@ def main():
         macro = bench.Macro(setting, "trim")
         try:
             search = macro.search(args.level, resistance=100.0)
-            best, thresholds, at_rest = bench.exhaustive_best(macro, args.level)
             found = search["code"]
-            vfall = at_rest[found] if found in at_rest else bench.threshold_at_rest(macro, found, thresholds[found], 2e-3)
+            # A mismatch sample serves only the trimmed threshold, so the exhaustive best,
+            # which only the nominal runs judge, is left out there.
+            if setting.mismatch:
+                best, at_rest = None, {}
+            else:
+                best, _, at_rest = bench.exhaustive_best(macro, args.level)
+            vfall = at_rest[found] if found in at_rest else bench.threshold_at_rest(macro, found, args.level, 8e-3)
         finally:
             macro.close()
     except (SpiceError, measure.MeasureError) as error:
         sys.exit(f"trim: {error}")
 
-    print(f"trim at {setting.corner}, {setting.temp:g} C, VDD held at {args.level:.3f} V: found code {found}, exhaustive best {best}")
+    reference = "not run on a mismatch sample" if best is None else str(best)
+    print(f"trim at {setting.corner}, {setting.temp:g} C, VDD held at {args.level:.3f} V: found code {found}, "
+          f"exhaustive best {reference}")
     for code in sorted(at_rest):
         print(f"  code {code:2d} falls at {at_rest[code]:.5f} V at rest")
     print(f"vfall_v = {vfall:.5f}")
-    print(f"code_error = {measure.code_error(found, best)}")
+    if best is not None:
+        print(f"code_error = {measure.code_error(found, best)}")
+        print(f"best_code = {best}")
     print(f"cycles = {search['cycles']}")
     print(f"code = {found}")
-    print(f"best_code = {best}")
     print(f"vdd_held_v = {search['vdd']:.5f}")
     print(f"decision_us = {search['decision_us']:.3f}")
     print(f"transients = {macro.runs}")

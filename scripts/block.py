@@ -3,7 +3,6 @@
 import argparse
 import glob
 import os
-import shutil
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -11,16 +10,22 @@ from sumtrip import spice  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 PROCESS = {"tt": ("tt", 27, 1.8), "ss": ("ss", -40, 1.62), "ff": ("ff", 125, 1.98)}
+# resistor and capacitor corner that goes with each process, as in the sign-off corners
+RESCAP = {"tt": "nom", "ss": "high", "ff": "low"}
 
 
-def header(process, temp, vdd, params=()):
-    library = os.path.join(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"),
-                           "libs.tech", "combined", "sky130.lib.spice")
-    if not os.path.isfile(library):
-        sys.exit(f"block: model library {library} not found")
-    lines = [f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}"]
+def header(process, temp, vdd, params=(), cells=os.path.join(ROOT, "cells"), rescap=None, seed=None):
+    """Models as sign-off loads them: one process, one resistor and capacitor corner."""
+    try:
+        lines = spice.model_lines(process, rescap or RESCAP[process], seed)
+    except spice.SpiceError as error:
+        sys.exit(f"block: {error}")
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".param {item}" for item in params]
-    for cell in sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp"))):
+    found = sorted(glob.glob(os.path.join(cells, "*.sp")))
+    if not found:
+        sys.exit(f"block: no cells in {cells}")
+    for cell in found:
         lines.append(f".include {os.path.abspath(cell)}")
     return "\n".join(lines) + "\n"
 
@@ -33,6 +38,9 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--param", action="append", default=[], help="name=value, as a row's 'at'")
     parser.add_argument("--workdir", default=os.path.join(ROOT, "runs", "blocks"))
+    parser.add_argument("--rescap", choices=("nom", "high", "low"), help="resistor and capacitor corner")
+    parser.add_argument("--seed", type=int, help="mismatch sample (mismatch on, fixed seed)")
+    parser.add_argument("--cells", default=os.path.join(ROOT, "cells"), help="folder of cell netlists to include")
     args = parser.parse_args()
 
     process, temp, vdd = PROCESS[args.corner]
@@ -49,7 +57,7 @@ def main():
     name = os.path.splitext(os.path.basename(args.deck))[0]
     path = os.path.join(args.workdir, f"{name}_{args.corner}.cir")
     with open(path, "w") as handle:
-        handle.write(title + header(process, temp, vdd, args.param) + "".join(body))
+        handle.write(title + header(process, temp, vdd, args.param, os.path.abspath(args.cells), args.rescap, args.seed) + "".join(body))
     try:
         print(spice.run(path, args.workdir))
     except spice.SpiceError as error:

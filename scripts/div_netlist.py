@@ -6,7 +6,7 @@ import os
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 TOTAL_OHM = 1.8e6
-RATIO_CODE0 = 5.93
+RATIO_CODE0 = 6.02
 RATIO_STEP = 0.02
 CODES = 32
 BITS = 5
@@ -45,7 +45,8 @@ def string_lines():
                      f"sky130_fd_pr__res_high_po_0p35 l={length(top / TOP_PIECES, '0p35')}")
 
     lines += ["", "* string, tap segments",
-              "* Tap c sits at VDD / (5.93 + 0.02 c). The 1.41 um width keeps the head, which has no",
+              f"* Tap c sits at VDD / ({RATIO_CODE0:.2f} + {RATIO_STEP:.2f} c). The 1.41 um width keeps the head, "
+              "which has no",
               "* temperature coefficient, near a third of each segment instead of two thirds."]
     for code in range(CODES - 1):
         ohms = below(code) - below(code + 1)

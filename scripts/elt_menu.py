@@ -9,7 +9,7 @@ import tempfile
 
 import gdstk
 
-from ring_nmos import ring_cell
+from ring_nmos import TAB_WIDTH, ring_cell
 
 OPENINGS = [0.28, 0.62, 1.30, 2.66]
 LENGTHS = [0.15, 0.25, 0.50, 1.00, 2.00, 4.00]
@@ -19,8 +19,11 @@ HEADER = """\
 # Square ring-gate nfet_01v8, drain inside, drawn with gdstk and extracted with Magic.
 # opening_um is the drain island side, ring_um the drawn poly ring width.
 # w_um, l_um, ad/as (um2) and pd/ps (um) are Magic's extraction (lvs style) and go into the netlists as they are.
-# magic_drc counts Magic's full-rule errors in the device itself; poly.11 counts those that are
-# the kit's 'no bends in transistors' rule at the four ring corners, which every square ring breaks.
+# magic_drc counts Magic's full-rule errors in the device itself. poly11 counts those of Magic's
+# 'no bends in transistors' rule, and poly11_at_bends those of them that sit on a bend of the gate
+# (the ring's four inner corners and the two corners where the gate tab leaves it), which every
+# enclosed gate has. klayout_drc counts the items of the kit's KLayout deck (sky130A_mr.drc, front
+# and back end).
 # Long devices: put N rings of one size in series (gate to gate, drain of one to source of the
 # next); the stack acts as W over N*L to first order, each ring keeping its own junction areas.
 """
@@ -36,7 +39,10 @@ drc style drc(full)
 drc check
 drc catchup
 puts "DRC_TOTAL [drc list count total]"
-foreach {{why boxes}} [drc listall why] {{ puts "DRC_WHY [llength $boxes] $why" }}
+units microns
+foreach {{why boxes}} [drc listall why] {{
+    foreach box $boxes {{ puts "DRC_MARK [lmap value $box {{ string trimright $value um }}] $why" }}
+}}
 quit -noprompt
 """
 
@@ -64,14 +70,18 @@ def extract(cell_name, opening, ring, workdir):
     if run.returncode != 0:
         sys.exit(f"elt_menu: Magic failed on {cell_name}:\n{run.stderr[-2000:]}")
     total = None
-    poly11 = 0
+    marks = []
     for line in run.stdout.splitlines():
         if line.startswith("DRC_TOTAL"):
             total = int(line.split()[1])
-        elif line.startswith("DRC_WHY") and "poly.11" in line:
-            poly11 += int(line.split()[1])
-    if total is None:
-        sys.exit(f"elt_menu: no DRC count from Magic for {cell_name}")
+        elif line.startswith("DRC_MARK"):
+            fields = line.split(maxsplit=5)
+            marks.append(([float(value) for value in fields[1:5]], fields[5]))
+    if total is None or len(marks) != total:
+        sys.exit(f"elt_menu: Magic's DRC output for {cell_name} can't be read")
+    poly11 = [box for box, why in marks if "poly.11" in why]
+    bends = gate_bends(opening, ring)
+    at_bends = sum(1 for box in poly11 if any(near(box, corner) for corner in bends))
 
     netlist = open(os.path.join(workdir, cell_name + ".spice")).read()
     devices = [DEVICE.search(line) for line in netlist.splitlines()]
@@ -82,7 +92,35 @@ def extract(cell_name, opening, ring, workdir):
     for key in ("w", "l", "ad", "as", "pd", "ps"):
         if key not in values:
             sys.exit(f"elt_menu: {cell_name} extraction has no {key}")
-    return values, total, poly11
+    return values, total, len(poly11), at_bends, klayout_count(gds, cell_name, workdir)
+
+
+def gate_bends(opening, ring):
+    """Corners where the gate's outline turns inward: the ring's inner corners and the tab's root."""
+    half_in = opening / 2
+    half_gate = half_in + ring
+    corners = [(x * half_in, y * half_in) for x in (-1, 1) for y in (-1, 1)]
+    corners += [(x * TAB_WIDTH / 2, half_gate) for x in (-1, 1)]
+    return corners
+
+
+def near(box, corner, reach=0.02):
+    x0, y0, x1, y1 = box
+    return x0 - reach <= corner[0] <= x1 + reach and y0 - reach <= corner[1] <= y1 + reach
+
+
+def klayout_count(gds, cell_name, workdir):
+    deck = os.path.join(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"),
+                        "libs.tech", "klayout", "drc", "sky130A_mr.drc")
+    if not os.path.isfile(deck):
+        sys.exit(f"elt_menu: KLayout deck {deck} not found")
+    report = os.path.join(workdir, cell_name + ".lyrdb")
+    run = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"report={report}",
+                          "-rd", f"topcell={cell_name}", "-rd", "thr=1", "-rd", "feol=1", "-rd", "beol=1",
+                          "-rd", "offgrid=1"], cwd=workdir, capture_output=True, text=True, timeout=600)
+    if run.returncode != 0 or not os.path.isfile(report):
+        sys.exit(f"elt_menu: KLayout failed on {cell_name}:\n{run.stderr[-2000:]}")
+    return open(report).read().count("<item>")
 
 
 def main():
@@ -95,17 +133,19 @@ def main():
         for opening in OPENINGS:
             for ring in LENGTHS:
                 name = f"elt_o{int(round(opening * 100)):03d}_l{int(round(ring * 100)):03d}"
-                values, total, poly11 = extract(name, opening, ring, workdir)
-                rows.append((name, opening, ring, values, total, poly11))
-                print(f"{name}: w={values['w']} l={values['l']} drc={total} poly11={poly11}")
+                values, total, poly11, at_bends, klayout = extract(name, opening, ring, workdir)
+                rows.append((name, opening, ring, values, total, poly11, at_bends, klayout))
+                print(f"{name}: w={values['w']} l={values['l']} magic={total} poly11={poly11} "
+                      f"at bends={at_bends} klayout={klayout}")
 
     with open(args.out, "w") as handle:
         handle.write(HEADER)
-        handle.write("name,opening_um,ring_um,w_um,l_um,ad_um2,as_um2,pd_um,ps_um,magic_drc,poly11\n")
-        for name, opening, ring, values, total, poly11 in rows:
+        handle.write("name,opening_um,ring_um,w_um,l_um,ad_um2,as_um2,pd_um,ps_um,magic_drc,poly11,"
+                     "poly11_at_bends,klayout_drc\n")
+        for name, opening, ring, values, total, poly11, at_bends, klayout in rows:
             handle.write(f"{name},{opening:.2f},{ring:.2f},{values['w']},{values['l']},"
                          f"{values['ad']},{values['as']},{values['pd']},{values['ps']},"
-                         f"{total},{poly11}\n")
+                         f"{total},{poly11},{at_bends},{klayout}\n")
 
 
 if __name__ == "__main__":

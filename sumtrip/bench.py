@@ -9,7 +9,7 @@ import threading
 import numpy as np
 
 from . import measure
-from .spice import SpiceError, environment, read_wrdata
+from .spice import SpiceError, environment, model_lines, read_wrdata
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 COSIM = os.path.join(ROOT, "build", "cosim", "trim_cosim.so")
@@ -17,14 +17,47 @@ TARGET = 1.560
 RAIL = 1.56
 PERIOD = 1e-6
 WIDE_RAMP = (1.98, 1.15)
-HOLD = 12e-6
+# A held level lasts long enough for a decision close to the threshold. At tt, code 16 held
+# 20 us falls 0.15 mV below the level found with 40 us holds, and 10 us holds read 0.6 mV low.
+HOLD = 20e-6
+# A ramp of 8 V/ms reads a falling threshold 15 to 35 mV low, which places the held steps.
+RAMP_RATE = 8e3
+ABOVE_RAMP = 0.05
+# print step of held levels and ramps, which caps ngspice's own step; only OK's final state
+# and a rough ramp crossing are read from them
+REST_STEP = 250e-9
+RETRY_STEPS = 100
+# what ngspice says when a transient's operating point fails
+OPERATING_POINT_LOST = ("no such vector", "Transient op failed", "timestep too small")
+# what ngspice says before it takes an operating point from its transient fallback, which
+# can leave slow nodes unsettled (VREF 25 mV off at one held level of a sample at ss_cold)
+FALLBACK = "source stepping failed"
+# A held level whose operating point is lost, or lands in a state that its preset cannot
+# undo (the bandgap high, the ready detector not ready), is run again from VDD = 0 V: a
+# POWER_RAMP to the level, then POWER_PRESET for the bandgap, the ready detector and the
+# release delay (up to 56 us at ss_cold) before the code under test is applied.
+POWER_RAMP = 5e-6
+POWER_PRESET = 90e-6
+# A falling trial's power-up first passes ABOVE the level, above the preset code's rising
+# threshold, and comes down to the level at POWER_TOP, 45 us before the preset ends.
+POWER_TOP = 40e-6
+# A held level's first 2 us put OK in its state, by code 0 or 31 or by a VDD step's start
+# level. At 1 us a preset 10 mV inside code 31's threshold was not always done at ss_cold.
+PRESET = 2e-6
+# start of a VDD step for codes 0 and 31, which have no other code to preset them: above the
+# rising threshold for a falling trial, below the falling threshold for a rising one
+ABOVE = 0.09
+BELOW = 0.075
+# code sweep: code 0 brings OK back up, then the trial code has its decision time
+SWEEP_RESET = 1e-6
+SWEEP_TRIAL = 3e-6
 LEAF_CELLS = ("sumtrip_bgr", "sumtrip_bias", "sumtrip_div", "sumtrip_cmp", "sumtrip_rdy", "sumtrip_dgl")
 
-# standalone corners, as the sign-off defines them
+# standalone corners, as the sign-off defines them: process, supply, temperature, resistors and capacitors
 CORNERS = {
-    "tt": ("tt", 1.8, 27.0),
-    "ss_cold": ("ss", 1.62, -40.0),
-    "ff_hot": ("ff", 1.98, 125.0),
+    "tt": ("tt", 1.8, 27.0, "nom"),
+    "ss_cold": ("ss", 1.62, -40.0, "high"),
+    "ff_hot": ("ff", 1.98, 125.0, "low"),
 }
 CORNERS["ss"] = CORNERS["ss_cold"]
 CORNERS["ff"] = CORNERS["ff_hot"]
@@ -42,6 +75,12 @@ class Setting:
         self.temp = temp
         self.vdd = vdd
 
+    @property
+    def mismatch(self):
+        """True on a mismatch sample: the models' header turns the kit's mismatch on."""
+        with open(self.header) as handle:
+            return any(line.replace(" ", "").lower().startswith(".parammc_mm_switch=1") for line in handle)
+
     @classmethod
     def from_environment(cls, default_workdir):
         """Sign-off's header and netlist when it runs us, else our own for the tt corner."""
@@ -53,22 +92,19 @@ class Setting:
                        os.environ["SIGNOFF_DIR"], os.environ.get("SIGNOFF_CORNER", "?"),
                        float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
         return cls.standalone(os.environ.get("CORNER", "tt"), default_workdir,
-                              os.environ.get("TEMP"))
+                              os.environ.get("TEMP"), os.environ.get("SEED") or None)
 
     @classmethod
-    def standalone(cls, corner, workdir, temp=None):
+    def standalone(cls, corner, workdir, temp=None, seed=None):
         if corner not in CORNERS:
             raise SpiceError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
-        process, vdd, corner_temp = CORNERS[corner]
+        process, vdd, corner_temp, rescap = CORNERS[corner]
         temp = corner_temp if temp in (None, "") else float(temp)
-        library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
-                               "libs.tech", "combined", "sky130.lib.spice")
-        if not os.path.isfile(library):
-            raise SpiceError(f"model library {library} not found")
         os.makedirs(workdir, exist_ok=True)
         header = os.path.join(workdir, "header.spice")
+        lines = [f"* {corner}"] + model_lines(process, rescap, seed) + [f".temp {temp}", f".param vdd={vdd}"]
         with open(header, "w") as handle:
-            handle.write(f"* {corner}\n.lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n")
+            handle.write("\n".join(lines) + "\n")
         netlist = os.path.join(workdir, "cells.spice")
         with open(netlist, "w") as handle:
             for cell in LEAF_CELLS:
@@ -144,7 +180,7 @@ def macro_deck(setting, name):
         raise SpiceError(f"{COSIM} is missing (make cosim)")
     trim_pins = "\n".join(
         f"Bbit{bit} tset{bit} 0 v = v(vdd) * v(code{bit})\n"
-        f"Vcode{bit} code{bit} 0 dc 0\n"
+        f"Vcode{bit} code{bit} 0 pwl(0 0 1 0)\n"
         f"Rtrim{bit} tset{bit} trim{bit} 10k" for bit in range(5))
     text = f"""* sumtrip macro, {name}
 .include {setting.header}
@@ -159,6 +195,12 @@ Rsup vsrc vdd 1
 Xdut vdd 0 resetb trim4 trim3 trim2 trim1 trim0 tm tck sar4 sar3 sar2 sar1 sar0 preset ok sumtrip_ana
 Cload resetb 0 2p
 
+* The bandgap, its filter switch and the ready detector's ITC have more than one DC
+* solution, and a held level's operating point found the bandgap high (VBG 0.89 V) or the
+* detector not ready at some levels (a sample at ss_cold). Newton starts these nodes at
+* their running values; a held level whose preset still goes wrong is run from 0 V.
+.nodeset v(xdut.vbg)=0.5 v(xdut.vref)=0.25 v(xdut.xbgr.bypass)=0 v(xdut.itc)=0
+
 * static trim pins at VDD level, set by Vcode
 {trim_pins}
 
@@ -169,7 +211,11 @@ Vtck tckset 0 dc 0
 Rtck tckset tck 1k
 
 * trim logic
-aadc [tm tck ok] [dtm dtck dok] adc
+* The logic is held in reset while TM is low, so it sees OK only while TM is up. Otherwise
+* an OK near the bridge's thresholds at an operating point (a held level at ss_cold) made
+* the analog and event solutions alternate until ngspice gave up.
+Bokgate okgate 0 v = v(ok) * u(v(tm) - 0.9)
+aadc [tm tck okgate] [dtm dtck dok] adc
 .model adc adc_bridge(in_low=0.6 in_high=0.9)
 acos [dtm dtck dok] [d7 d6 d5 d4 d3 d2 d1 d0] cosim
 .model cosim d_cosim simulation="{COSIM}"
@@ -187,6 +233,25 @@ Rtdo tdo 0 1meg
     return path
 
 
+def powered_start(level, power_up, approach=None):
+    """The first points of a supply waveform: at the level from the start, or up from 0 V,
+    through an approach level held until POWER_TOP where one is given."""
+    if not power_up:
+        return [(0, level)]
+    if approach is None:
+        return [(0, 0.0), (POWER_RAMP, level)]
+    return [(0, 0.0), (POWER_RAMP, approach), (POWER_TOP, approach), (POWER_TOP + POWER_RAMP, level)]
+
+
+def _at(wave, signal, preset):
+    """A signal just before the end of a held level's preset."""
+    return measure.level_at(wave["time"], wave[signal], preset - 0.1e-6)
+
+
+class OperatingPointError(SpiceError):
+    """A transient whose operating point failed, or came only from ngspice's transient fallback."""
+
+
 class Macro:
     """A session on the macro deck, with the runs that the benches are made of."""
 
@@ -195,22 +260,47 @@ class Macro:
         self.session = Session(macro_deck(setting, name), setting.workdir, f"{name}.log")
         self.runs = 0
         self.temperature = None
+        self.code = None
 
     def close(self):
         self.session.close()
 
     def set_code(self, code):
-        lines = [f"alter vcode{bit} dc = {(code >> bit) & 1}" for bit in range(5)]
+        self.code = code
+        lines = [f"alter @vcode{bit}[pwl] = [ 0 {(code >> bit) & 1} 1 {(code >> bit) & 1} ]" for bit in range(5)]
         self.session.command("\n".join(lines))
 
+    def _run(self, run):
+        """One run; OperatingPointError where its operating point is lost or a fallback's."""
+        try:
+            output = self.session.command(run)
+        except SpiceError as error:
+            if any(sign in str(error) for sign in OPERATING_POINT_LOST):
+                raise OperatingPointError(str(error)) from None
+            raise
+        if FALLBACK in (output or ""):
+            raise OperatingPointError("the operating point came only from ngspice's transient fallback")
+
     def transient(self, stop, step=10e-9):
-        """One transient; returns the saved waveforms."""
+        """One transient; returns the saved waveforms.
+
+        At ss_cold the extracted core's operating point at a few held levels fails ngspice's
+        default stepping. Such a run is tried once more with a hundred gmin and source steps,
+        which are then set back, since those steps let other levels start in a wrong state.
+        Where that fails too, OperatingPointError says so."""
         self.runs += 1
         data = os.path.join(self.setting.workdir, "wave.dat")
         if os.path.exists(data):
             os.remove(data)
-        self.session.command(f"tran {step:g} {stop:g}\n"
-                             f"wrdata {data} {' '.join(f'v({node})' for node in SAVED)}")
+        run = f"tran {step:g} {stop:g}\nwrdata {data} {' '.join(f'v({node})' for node in SAVED)}"
+        try:
+            self._run(run)
+        except OperatingPointError:
+            self.session.command(f"option gminsteps={RETRY_STEPS} srcsteps={RETRY_STEPS}")
+            try:
+                self._run(run)
+            finally:
+                self.session.command("option gminsteps=0 srcsteps=0")
         wave = read_wrdata(data, SAVED)
         os.remove(data)
         return wave
@@ -223,48 +313,112 @@ class Macro:
 
     def test_pins(self, tm_rise=None, clock_start=None):
         if tm_rise is None:
-            self.session.command("alter @vtm[pwl] = [ 0 0 1 0 ]\nalter @vtck[pulse] = [ 0 0 0 10n 10n 490n 1u ]")
+            # a clock at rest has no edges, so it sets no breakpoints
+            self.session.command("alter @vtm[pwl] = [ 0 0 1 0 ]\nalter @vtck[pulse] = [ 0 0 0 10n 10n 490n 1 ]")
             return
         self.session.command(f"alter @vtm[pwl] = [ 0 0 {tm_rise:g} 0 {tm_rise + 10e-9:g} {RAIL} ]\n"
                              f"alter @vtck[pulse] = [ 0 {RAIL} {clock_start:g} 10n 10n 490n 1u ]")
 
-    def held(self, level, start, hold=HOLD):
-        """VDD held at a level after a 1 us step from a start level; TM low."""
+    def held(self, level, start, hold=HOLD, code=None, reset=None, power_up=False, approach=None):
+        """VDD held at a level; TM low. Returns the waveforms, the end level and the preset's end.
+
+        With a reset code, VDD sits at the level from the start and the reset code (0 or 31)
+        puts OK in its state for the first PRESET seconds before the code under test is applied.
+        Without one, VDD steps to the level from a start level, which kicks VREF through the
+        comparator pair by about 4 % of the step. With power_up, VDD first ramps up from 0 V,
+        through the approach level if one is given, and the preset lasts POWER_PRESET."""
         self.test_pins()
-        self.supply(start, [(0, start), (1e-6, start), (2e-6, level)])
-        wave = self.transient(2e-6 + hold, 50e-9)
+        preset = POWER_PRESET if power_up else PRESET
+        if reset is None:
+            self.supply(start, powered_start(start, power_up, approach) + [(preset, start), (preset + 1e-6, level)])
+        else:
+            self.supply(level, powered_start(level, power_up, approach) + [(preset, level)])
+            lines = [f"alter @vcode{bit}[pwl] = [ 0 {(reset >> bit) & 1} {preset:g} {(reset >> bit) & 1} "
+                     f"{preset + 10e-9:g} {(code >> bit) & 1} 1 {(code >> bit) & 1} ]" for bit in range(5)]
+            self.session.command("\n".join(lines))
+        wave = self.transient(preset + 1e-6 + hold, REST_STEP)
         end = wave["time"][-1]
         vdd = measure.level_at(wave["time"], wave["vdd"], end)
-        return wave, vdd
+        return wave, vdd, preset
 
-    def tripped(self, level, hold=HOLD):
-        """Held at a level from 0.1 V above: is RESETB asserted at the end, or already at the start?"""
-        wave, vdd = self.held(level, level + 0.1, hold)
+    def trial_code(self, reset):
+        """The code and reset code of a held trial. The reset code itself (0 for a falling
+        trial, 31 for a rising one) cannot preset itself, so a VDD step presets it instead."""
+        code = None if self.code == reset else self.code
+        return code, None if code is None else reset
 
-        # RESETB already low 0.1 V above is asserted here too. This happens where the ready
-        # detector, not the comparator, sets the falling threshold (a low sample in the cold).
-        if measure.level_at(wave["time"], wave["resetb"], 1e-6) < 0.5 * (level + 0.1):
+    def preset_held(self, level, start, hold, reset, ready, approach=None):
+        """A held level, and whether its preset left OK in its state (ready(wave, preset)).
+
+        A level whose operating point is lost, or whose preset does not leave OK in its state,
+        is run once more from VDD = 0 V, and that run is the answer. OK out of its state after
+        a power-up means that the level lies beyond the preset code's own threshold."""
+        code, reset = self.trial_code(reset)
+        try:
+            wave, vdd, preset = self.held(level, start, hold, code, reset)
+            if ready(wave, preset):
+                return wave, vdd, preset, True
+        except OperatingPointError:
+            pass
+        wave, vdd, preset = self.held(level, start, hold, code, reset, power_up=True, approach=approach)
+        return wave, vdd, preset, ready(wave, preset)
+
+    def tripped(self, level, hold=HOLD, signal="resetb"):
+        """Held at a level from OK high: is the signal (RESETB or OK) low at the end, or already at the start?
+
+        Code 0 brings OK high first; code 0 itself is held from a VDD step from above."""
+        def ok_high(wave, preset):
+            return _at(wave, "ok", preset) > 0.5 * _at(wave, "vdd", preset)
+
+        start = level + ABOVE if self.code == 0 else level
+        # a power-up passes ABOVE the level, so that OK is up wherever the level is above
+        # code 0's falling threshold, even inside its hysteresis
+        approach = None if self.code == 0 else level + ABOVE
+        wave, vdd, preset, preset_done = self.preset_held(level, start, hold, 0, ok_high, approach)
+        if not preset_done:
+            # below code 0's own falling threshold, so below this code's too
             return True
-        return measure.level_at(wave["time"], wave["resetb"], wave["time"][-1]) < 0.5 * vdd
+
+        # RESETB already low at the start is asserted here too. This happens where the ready
+        # detector, not the comparator, sets the falling threshold (a low sample in the cold).
+        # A wrong operating point can leave RESETB low as well, so a short preset is confirmed
+        # by a run from 0 V, whose preset covers the release delay.
+        if signal == "resetb" and _at(wave, "resetb", preset) < 0.5 * _at(wave, "vdd", preset):
+            if preset == PRESET:
+                code, reset = self.trial_code(0)
+                wave, vdd, preset = self.held(level, start, hold, code, reset, power_up=True, approach=approach)
+                if not ok_high(wave, preset):
+                    return True
+            if _at(wave, "resetb", preset) < 0.5 * _at(wave, "vdd", preset):
+                return True
+        return measure.level_at(wave["time"], wave[signal], wave["time"][-1]) < 0.5 * vdd
 
     def risen(self, level, hold=HOLD):
-        """Held at a level from 0.12 V below: is OK high at the end?
+        """Held at a level from OK low: is OK high at the end?
 
-        OK and not RESETB, because RESETB follows a rising OK only after the release delay."""
-        wave, vdd = self.held(level, level - 0.12, hold)
-        if measure.level_at(wave["time"], wave["ok"], 1e-6) > 0.5 * (level - 0.12):
-            raise SpiceError(f"OK not low before the step to {level:.4f} V")
+        Code 31 brings OK low first; code 31 itself is held from a VDD step from below. OK and
+        not RESETB, because RESETB follows a rising OK only after the release delay."""
+        def ok_low(wave, preset):
+            return _at(wave, "ok", preset) < 0.5 * _at(wave, "vdd", preset)
+
+        start = level - BELOW if self.code == 31 else level
+        wave, vdd, _, preset_done = self.preset_held(level, start, hold, 31, ok_low)
+        if not preset_done:
+            # above code 31's own rising threshold, so above this code's too
+            return True
         return measure.level_at(wave["time"], wave["ok"], wave["time"][-1]) > 0.5 * vdd
 
-    def falling_threshold(self, code, low, high, resolution=0.2e-3):
+    def falling_threshold(self, code, low, high, resolution=0.2e-3, signal="resetb"):
         """Falling threshold of one code at rest, bisected between two held levels."""
         self.set_code(code)
-        return measure.bisect_threshold(self.tripped, low, high, resolution)
+        return measure.bisect_threshold(lambda level: self.tripped(level, signal=signal), low, high, resolution,
+                                        low_decides=True)
 
     def rising_threshold(self, code, low, high, resolution=0.2e-3):
         """Rising threshold of one code at rest, bisected between two held levels."""
         self.set_code(code)
-        return measure.bisect_threshold(lambda level: not self.risen(level), low, high, resolution)
+        return measure.bisect_threshold(lambda level: not self.risen(level), low, high, resolution,
+                                        low_decides=True)
 
     def set_temperature(self, temp):
         self.temperature = temp
@@ -279,7 +433,7 @@ class Macro:
         self.test_pins()
         # a fall in the first 40 mV may be a decision left over from the start, not a threshold
         try:
-            return self._ramp_reading(top, bottom, rate, trusted_after=2e-6 + 0.04 / rate)
+            return self._ramp_reading(top, bottom, rate, trusted=0.04 / rate)
         except measure.MeasureError:
             pass
 
@@ -291,26 +445,102 @@ class Macro:
             raise measure.MeasureError(f"code {code}: OK does not fall between {WIDE_RAMP[0]} and "
                                        f"{WIDE_RAMP[1]} V ({error})") from None
 
-    def _ramp_reading(self, top, bottom, rate, trusted_after=2e-6):
+    def _ramp_reading(self, top, bottom, rate, trusted=0.0):
+        """The level at which OK falls on a ramp that starts 2 us in (POWER_PRESET in, from 0 V,
+        where the operating point at the top is lost), trusted only from trusted seconds on."""
         span = (top - bottom) / rate
-        self.supply(top, [(0, top), (2e-6, top), (2e-6 + span, bottom)])
-        wave = self.transient(2e-6 + span, 50e-9)
+
+        def run(lead, power_up):
+            self.supply(top, powered_start(top, power_up) + [(lead, top), (lead + span, bottom)])
+            return self.transient(lead + span, REST_STEP), lead
+
+        wave, lead = self.powered(2e-6, run)
         time = wave["time"]
-        fall = measure.ratio_crossing(time, wave["ok"], wave["vdd"], 0.5, "fall", 2e-6)
-        if fall < trusted_after:
-            raise measure.MeasureError(f"OK fell {fall * 1e6:.1f} us into the ramp, too early to read")
+        fall = measure.ratio_crossing(time, wave["ok"], wave["vdd"], 0.5, "fall", lead)
+        if fall < lead + trusted:
+            raise measure.MeasureError(f"OK fell {(fall - lead) * 1e6:.1f} us into the ramp, too early to read")
         return measure.level_at(time, wave["vdd"], fall)
 
+    def powered(self, lead, run):
+        """run(lead, False); where its operating point is lost, run(POWER_PRESET, True), which
+        starts from VDD = 0 V."""
+        try:
+            return run(lead, False)
+        except OperatingPointError:
+            return run(POWER_PRESET, True)
+
     def search(self, level=TARGET, resistance=100.0):
-        """The trim logic's search with VDD held at a level through the tester's resistance."""
-        tm_rise, clock_start = 5e-6, 6e-6
+        """The trim logic's search with VDD held at a level through the tester's resistance.
+
+        VDD sits at the level from the start, because a step just before the search would
+        leave VREF kicked for its first decisions."""
         self.set_code(0)
-        self.supply(1.8, [(0, 1.8), (1e-6, 1.8), (3e-6, level)], resistance)
-        self.test_pins(tm_rise, clock_start)
-        wave = self.transient(clock_start + 33 * PERIOD)
+
+        def run(tm_rise, power_up):
+            self.supply(level, powered_start(level, power_up) + [(tm_rise, level)], resistance)
+            self.test_pins(tm_rise, tm_rise + 1e-6)
+            return self.transient(tm_rise + 1e-6 + 33 * PERIOD, 50e-9)
+
+        wave = self.powered(5e-6, run)
         found = read_search(wave)
         found["vdd"] = measure.level_at(wave["time"], wave["vdd"], wave["time"][-1])
         return found
+
+    def code_sweep(self, level=TARGET, resistance=100.0):
+        """Every code tried once with VDD held at a level: True where OK fell, so where the
+        code's falling threshold lies above the level.
+
+        Before each trial, code 0 brings OK back up, as the search's preset does."""
+        def run(start, power_up):
+            ends = self._sweep_codes(start)
+            self.supply(level, powered_start(level, power_up) + [(start, level)], resistance)
+            self.test_pins()
+            return self.transient(ends[-1] + 0.1e-6, 50e-9), ends
+
+        wave, ends = self.powered(2e-6, run)
+        self.reset()
+        return sweep_classes(wave, ends)
+
+    def reset(self):
+        """ngspice's reset, with the temperature set again.
+
+        After a code sweep, whose code sources carry some 130 breakpoints, held levels at
+        ss_cold found operating points with VREF 56 mV above VBG / 2 and OK low at code 0,
+        until a reset. A reset undoes every alter; each run sets its own sources again."""
+        self.session.command("reset")
+        if self.temperature is not None:
+            self.session.command(f"option temp={self.temperature:g}")
+
+    def _sweep_codes(self, start):
+        """Code 0, then each code in turn from start with code 0 between; returns the trials' ends."""
+        times, codes = [0.0], [0]
+        ends = []
+        for code in range(32):
+            trial = start + code * (SWEEP_RESET + SWEEP_TRIAL) + SWEEP_RESET
+            times += [trial - SWEEP_RESET, trial]
+            codes += [0, code]
+            ends.append(trial + SWEEP_TRIAL)
+        lines = []
+        for bit in range(5):
+            points = []
+            for index, (time, code) in enumerate(zip(times, codes)):
+                value = (code >> bit) & 1
+                if index:
+                    points.append(f"{time:g} {(codes[index - 1] >> bit) & 1}")
+                    time += 10e-9
+                points.append(f"{time:g} {value}")
+            lines.append(f"alter @vcode{bit}[pwl] = [ {' '.join(points)} ]")
+        self.session.command("\n".join(lines))
+        return ends
+
+
+def sweep_classes(wave, ends):
+    """True for each trial whose OK is low at its end."""
+    if len(ends) != 32:
+        raise measure.MeasureError(f"a sweep has 32 trials, not {len(ends)}")
+    time = wave["time"]
+    return [measure.level_at(time, wave["ok"], end) < 0.5 * measure.level_at(time, wave["vdd"], end)
+            for end in ends]
 
 
 def bracketed_best(at_rest, target):
@@ -371,43 +601,61 @@ def cleanup(workdir):
         os.remove(path)
 
 
-def threshold_at_rest(macro, code, guess=None, window=8e-3):
+def threshold_at_rest(macro, code, guess=None, window=8e-3, signal="resetb"):
     """Falling threshold of a code at rest: held steps to 0.2 mV around a guess.
 
-    Without a guess, a slow ramp's reading is taken, which lies 5 to 15 mV low. The
-    window widens if the threshold is not inside it."""
+    Without a guess, a fast ramp's reading is taken. It lies low by the comparator's delay
+    and by VREF's lag behind the ramp, so the threshold is sought above it. The window
+    widens if the threshold is not inside it."""
     if guess is None:
-        guess = macro.ramp_threshold(code) + 0.008
-    widths = (window, 4 * window, 16 * window)
-    for width in widths:
+        reading = macro.ramp_threshold(code, rate=RAMP_RATE)
+        windows = [(reading, reading + ABOVE_RAMP), (reading - 0.02, reading + 4 * ABOVE_RAMP)]
+    else:
+        windows = [(guess - width, guess + width) for width in (window, 4 * window, 16 * window)]
+    for low, high in windows:
         try:
-            return macro.falling_threshold(code, guess - width, guess + width)
+            return macro.falling_threshold(code, low, high, signal=signal)
         except measure.MeasureError:
             continue
-    raise SpiceError(f"code {code}: no falling threshold within {widths[-1] * 1e3:.0f} mV of {guess:.4f} V")
+    raise SpiceError(f"code {code}: no falling threshold between {windows[-1][0]:.4f} and {windows[-1][1]:.4f} V")
 
 
-def exhaustive_best(macro, target=TARGET, nearest=4):
-    """The best code for a target, from a line through codes 0 and 31 and held steps.
+def near_codes(below_low, below_high):
+    """Codes whose threshold lies between two sweep levels: above the lower, not above the upper.
 
-    Codes 0 and 31 are read on slow ramps and the others placed on the straight line
-    between them, which the divider's equal code steps allow. The slow ramps read a few
-    millivolts low, so the first code measured at rest shifts the line for the others.
-    The four codes measured at rest must bracket the target."""
-    ends = {code: macro.ramp_threshold(code) for code in (0, 31)}
-    slope = (ends[31] - ends[0]) / 31
-    line = [ends[0] + slope * code for code in range(32)]
-    at_rest = {}
-    offset = 0.0
-    while len(at_rest) < nearest:
-        # the next code nearest the target on the line, shifted by what was measured
-        code = min((code for code in range(32) if code not in at_rest),
-                   key=lambda code: abs(line[code] + offset - target))
-        window = 16e-3 if not at_rest else 2e-3
-        at_rest[code] = threshold_at_rest(macro, code, line[code] + offset, window)
-        offset = at_rest[code] - line[code]
-    thresholds = [at_rest.get(code, line[code] + offset) for code in range(32)]
-    return bracketed_best(at_rest, target), thresholds, at_rest
+    Each argument is a sweep's list of 32 flags, True where the code's threshold lies above
+    that sweep's level. No order of the codes is assumed."""
+    if len(below_low) != 32 or len(below_high) != 32:
+        raise measure.MeasureError("a sweep gives 32 codes")
+    return [code for code in range(32) if below_low[code] and not below_high[code]]
+
+
+def exhaustive_best(macro, target=TARGET, spread=6e-3, widest=0.08):
+    """The best code for a target: every code swept against two levels, the nearest at rest.
+
+    Two sweeps at the target less and plus a spread a little wider than a code step place
+    every code below, between or above them, without leaning on equal code steps. The codes
+    between are measured at rest. Where none lie between, the spread doubles; where every
+    code lies above (below) the widest, code 0 (31) is the end of the range."""
+    while True:
+        low = macro.code_sweep(target - spread)
+        high = macro.code_sweep(target + spread)
+        near = near_codes(low, high)
+        if near:
+            # The sweeps place each near code within the spread. A code a few millivolts above
+            # the upper sweep can read as near too, because its decision there is slow.
+            at_rest = {code: threshold_at_rest(macro, code, target + 1.8e-3, spread + 2.2e-3) for code in near}
+            try:
+                return bracketed_best(at_rest, target), (low, high), at_rest
+            except measure.MeasureError:
+                pass
+        if spread * 2 > widest:
+            break
+        spread *= 2
+    if all(high) or not any(low):
+        end = 0 if all(high) else 31
+        return end, (low, high), {end: threshold_at_rest(macro, end)}
+    raise measure.MeasureError(f"no codes measured at rest bracket {target:.4f} V")
 
 
 def child_cpu_seconds():

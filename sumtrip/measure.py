@@ -113,27 +113,43 @@ def settle_time(time, value, tolerance, start=0.0, final=None):
     return float(time[last + 1] - start)
 
 
-def bisect_threshold(decide, low, high, resolution):
+def bisect_threshold(decide, low, high, resolution, low_decides=None):
     """Threshold at rest by bisection.
 
     decide(level) is True when the circuit has tripped at that held level, and must be
     True at low and False at high (a falling threshold), or the reverse (a rising one).
     Returns the midpoint of the last bracket, which is narrower than resolution.
+
+    With low_decides given (what decide returns at low), the ends are not run first. An end
+    is run only when every midpoint went one way, to show that the threshold lies inside.
     """
     if not high > low:
         raise MeasureError("high must be above low")
     if resolution <= 0:
         raise MeasureError("resolution must be positive")
-    at_low = bool(decide(low))
-    at_high = bool(decide(high))
-    if at_low == at_high:
-        raise MeasureError(f"no trip between {low:g} and {high:g}")
+    if low_decides is None:
+        at_low = bool(decide(low))
+        if at_low == bool(decide(high)):
+            raise MeasureError(f"no trip between {low:g} and {high:g}")
+    else:
+        at_low = bool(low_decides)
+    start = (low, high)
+    seen = set()
     while high - low >= resolution:
         middle = 0.5 * (low + high)
-        if bool(decide(middle)) == at_low:
+        outcome = bool(decide(middle))
+        seen.add(outcome)
+        if outcome == at_low:
             low = middle
         else:
             high = middle
+
+    # an unconfirmed side: one run at that end of the window
+    if low_decides is not None and len(seen) < 2:
+        end = start[1] if at_low in seen else start[0]
+        expected = not at_low if at_low in seen else at_low
+        if bool(decide(end)) != expected:
+            raise MeasureError(f"no trip between {start[0]:g} and {start[1]:g}")
     return 0.5 * (low + high)
 
 

@@ -18,6 +18,31 @@ class SpiceError(RuntimeError):
 START_UP = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 
+def model_lines(process, rescap="nom", seed=None):
+    """The kit's models as sign-off loads them: one process, one resistor and capacitor corner.
+
+    A seed turns the kit's mismatch on and draws that sample."""
+    combined = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                            "libs.tech", "combined")
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{rescap}.spice",
+             f"continuous/parameters_cap_{rescap}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice"]
+    legacy = "res_typical__cap_typical" if rescap == "nom" else f"res_{rescap}__cap_{rescap}"
+    files += [f"rescap/{legacy}.spice", f"rescap/{legacy}__lin.spice"]
+    lines = [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in files:
+        path = os.path.join(combined, name)
+        if not os.path.isfile(path):
+            raise SpiceError(f"model file {path} not found")
+        lines.append(f".include {path}")
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    return lines
+
+
 def environment(workdir):
     """Environment for ngspice with our start-up file, unless sign-off has given its own."""
     env = dict(os.environ, OMP_NUM_THREADS="1")

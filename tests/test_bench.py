@@ -107,9 +107,10 @@ def test_relative_workdir_made_absolute(tmp_path, monkeypatch):
 class RampMacro(bench.Macro):
     """The macro's ramp reading on synthetic waveforms: OK is high above a threshold."""
 
-    def __init__(self, threshold, leftover_fall=None):
+    def __init__(self, threshold, leftover_fall=None, lost=0):
         self.threshold = threshold
         self.leftover_fall = leftover_fall
+        self.lost = lost
         self.ramps = []
 
     def set_code(self, code):
@@ -122,6 +123,9 @@ class RampMacro(bench.Macro):
         self.points = points
 
     def transient(self, stop, step=10e-9):
+        if self.lost:
+            self.lost -= 1
+            raise bench.OperatingPointError("the operating point came only from ngspice's transient fallback")
         time = np.arange(0.0, stop, step)
         times, levels = zip(*self.points)
         vdd = np.interp(time, times, levels)
@@ -145,6 +149,14 @@ def test_ramp_threshold_outside_takes_the_wide_ramp(threshold):
     assert macro.ramps == [(1.75, 1.35), bench.WIDE_RAMP]
 
 
+def test_ramp_with_a_lost_operating_point_runs_again_from_zero():
+    macro = RampMacro(1.55, lost=1)
+    assert macro.ramp_threshold(16) == pytest.approx(1.55, abs=1e-3)
+    # VDD from 0 V up to the top, held to POWER_PRESET, then the ramp
+    assert macro.points[:3] == [(0, 0.0), (bench.POWER_RAMP, 1.75), (bench.POWER_PRESET, 1.75)]
+    assert macro.ramps == [(0.0, 1.35)]
+
+
 def test_ramp_threshold_ignores_a_fall_left_from_the_start():
     macro = RampMacro(1.85, leftover_fall=3e-6)
     assert macro.ramp_threshold(0) == pytest.approx(1.85, abs=1e-3)
@@ -157,20 +169,46 @@ def test_ramp_threshold_out_of_the_supply_range_fails():
 
 
 class HeldMacro(bench.Macro):
-    """Held steps on a macro whose RESETB is asserted below the higher of two levels."""
+    """Held levels on a macro whose comparator trips below one level and ready detector below another.
 
-    def __init__(self, comparator, ready):
-        self.asserted_below = max(comparator, ready)
+    wrong_starts short runs start in a wrong state (OK against its preset, RESETB low), and
+    lost_starts lose their operating point; a run from 0 V always starts right."""
+
+    def __init__(self, comparator, ready, wrong_starts=0, lost_starts=0, power_up_wrong=False):
+        self.comparator = comparator
+        self.ready = ready
+        self.code = None
+        self.holds = []
+        self.wrong_starts = wrong_starts
+        self.lost_starts = lost_starts
+        self.power_up_wrong = power_up_wrong
 
     def set_code(self, code):
-        pass
+        self.code = code
 
-    def held(self, level, start, hold=bench.HOLD):
-        time = np.array([0.0, 1e-6, 2e-6, 2e-6 + hold])
-        vdd = np.array([start, start, level, level])
-        high = [start >= self.asserted_below] * 2 + [level >= self.asserted_below] * 2
+    def held(self, level, start, hold=bench.HOLD, code=None, reset=None, power_up=False, approach=None):
+        self.holds.append((level, start, reset, power_up))
+        self.approach = approach
+        if self.lost_starts and not power_up:
+            self.lost_starts -= 1
+            raise bench.OperatingPointError("the operating point came only from ngspice's transient fallback")
+        preset = bench.POWER_PRESET if power_up else bench.PRESET
+        first = start if reset is None else level
+        time = np.array([0.0, preset, preset + 1e-6, preset + 1e-6 + hold])
+        vdd = np.array([first, first, level, level])
+        # at the start the reset code (or the start level) puts OK in its state
+        falling = reset in (0, None) and start >= level
+        ok_start = falling
+        wrong = (self.power_up_wrong if power_up else self.wrong_starts > 0)
+        if wrong:
+            ok_start = not ok_start
+            if not power_up:
+                self.wrong_starts -= 1
+        ok_end = level >= self.comparator
+        ok = np.where([ok_start, ok_start, ok_end, ok_end], vdd, 0.0)
+        high = [first >= self.ready and ok_start and not wrong] * 2 + [level >= max(self.comparator, self.ready)] * 2
         resetb = np.where(high, vdd, 0.0)
-        return {"time": time, "vdd": vdd, "resetb": resetb}, level
+        return {"time": time, "vdd": vdd, "resetb": resetb, "ok": ok}, level, preset
 
 
 @pytest.mark.parametrize("comparator, ready", [(1.55, 1.20), (1.26, 1.36)])
@@ -180,12 +218,274 @@ def test_threshold_at_rest_is_the_higher_of_comparator_and_ready(comparator, rea
     assert found == pytest.approx(max(comparator, ready), abs=0.2e-3)
 
 
-def test_tripped_when_resetb_is_already_low_above():
+def test_tripped_when_resetb_is_already_low_at_the_start():
     macro = HeldMacro(1.26, 1.36)
+    macro.set_code(16)
     assert macro.tripped(1.30)
     assert not macro.tripped(1.40)
 
 
+def test_only_the_reset_code_itself_is_preset_by_a_step():
+    macro = HeldMacro(1.55, 1.20)
+    macro.set_code(31)
+    macro.tripped(1.56)
+    assert macro.holds[-1] == (1.56, 1.56, 0, False)
+    macro.risen(1.56)
+    assert macro.holds[-1] == (1.56, pytest.approx(1.56 - bench.BELOW), None, False)
+    macro.set_code(0)
+    macro.risen(1.56)
+    assert macro.holds[-1] == (1.56, 1.56, 31, False)
+
+
+def test_held_levels_preset_by_a_code_keep_vdd_still():
+    macro = HeldMacro(1.55, 1.20)
+    macro.set_code(16)
+    macro.tripped(1.56)
+    assert macro.holds[-1] == (1.56, 1.56, 0, False)
+    macro.set_code(0)
+    macro.tripped(1.56)
+    assert macro.holds[-1] == (1.56, pytest.approx(1.56 + bench.ABOVE), None, False)
+
+
+@pytest.mark.parametrize("signal", ["ok", "resetb"])
+def test_a_wrong_start_is_run_again_from_zero(signal):
+    macro = HeldMacro(1.55, 1.20, wrong_starts=1)
+    macro.set_code(16)
+    # above the threshold: a wrong start would read as tripped
+    assert not macro.tripped(1.56, signal=signal)
+    assert [hold[3] for hold in macro.holds] == [False, True]
+    assert not macro.tripped(1.56, signal=signal)
+    assert [hold[3] for hold in macro.holds] == [False, True, False]
+
+
+def test_a_lost_operating_point_is_run_again_from_zero():
+    macro = HeldMacro(1.55, 1.20, lost_starts=1)
+    macro.set_code(16)
+    assert macro.tripped(1.54, signal="ok")
+    assert [hold[3] for hold in macro.holds] == [False, True]
+
+
+def test_a_rising_trial_with_a_wrong_start_is_run_again_from_zero():
+    macro = HeldMacro(1.55, 1.20, wrong_starts=1)
+    macro.set_code(16)
+    assert macro.risen(1.56)
+    assert [hold[2:] for hold in macro.holds] == [(31, False), (31, True)]
+
+
+@pytest.mark.parametrize("signal", ["ok", "resetb"])
+def test_a_level_beyond_the_preset_code_reads_tripped(signal):
+    # OK not high with code 0 even after a power-up: the level lies below code 0's threshold
+    macro = HeldMacro(1.55, 1.20, wrong_starts=1, power_up_wrong=True)
+    macro.set_code(16)
+    assert macro.tripped(1.56, signal=signal)
+    assert [hold[3] for hold in macro.holds] == [False, True]
+    # the power-up came down to the level from ABOVE it
+    assert macro.approach == pytest.approx(1.56 + bench.ABOVE)
+
+
+def test_a_level_beyond_code_31_reads_risen():
+    macro = HeldMacro(1.55, 1.20, wrong_starts=1, power_up_wrong=True)
+    macro.set_code(16)
+    assert macro.risen(1.50)
+    assert [hold[3] for hold in macro.holds] == [False, True]
+
+
+def test_threshold_at_rest_is_sought_above_a_ramp_reading():
+    macro = HeldMacro(1.5512, 1.20)
+    macro.ramp_threshold = lambda code, rate=bench.RAMP_RATE: 1.5212
+    assert bench.threshold_at_rest(macro, 16) == pytest.approx(1.5512, abs=0.2e-3)
+    # a reading above the threshold is caught by the wider window
+    macro.ramp_threshold = lambda code, rate=bench.RAMP_RATE: 1.5612
+    assert bench.threshold_at_rest(macro, 16) == pytest.approx(1.5512, abs=0.2e-3)
+
+
 def test_threshold_at_rest_far_from_the_guess_fails():
-    with pytest.raises(bench.SpiceError, match="no falling threshold within 128 mV"):
+    with pytest.raises(bench.SpiceError, match="no falling threshold between 1.1720 and 1.4280 V"):
         bench.threshold_at_rest(HeldMacro(1.55, 1.0), 16, guess=1.30)
+
+
+# code sweeps and the exhaustive best
+
+def test_near_codes_lie_between_the_two_levels():
+    thresholds = [1.4836 + 0.005 * code for code in range(32)]
+    low = [value > 1.554 for value in thresholds]
+    high = [value > 1.566 for value in thresholds]
+    assert bench.near_codes(low, high) == [15, 16]
+    with pytest.raises(MeasureError):
+        bench.near_codes(low[:31], high)
+
+
+def test_sweep_classes_read_ok_at_each_trial_end():
+    time = np.linspace(0, 32e-6, 3201)
+    ends = [1e-6 * (code + 0.9) for code in range(32)]
+    ok = np.where((time % 1e-6 < 0.5e-6) | (np.floor(time / 1e-6) < 10), 1.56, 0.0)
+    wave = {"time": time, "ok": ok, "vdd": np.full_like(time, 1.56)}
+    classes = bench.sweep_classes(wave, ends)
+    assert classes == [code >= 10 for code in range(32)]
+    with pytest.raises(MeasureError):
+        bench.sweep_classes(wave, ends[:-1])
+
+
+class SweptMacro:
+    """A macro whose code c falls at a given threshold; the sweep may misread codes."""
+
+    def __init__(self, thresholds, misread=()):
+        self.thresholds = thresholds
+        self.misread = set(misread)
+        self.measured = []
+        self.sweeps = []
+
+    def code_sweep(self, level):
+        self.sweeps.append(level)
+        return [(value > level) != (code in self.misread) for code, value in enumerate(self.thresholds)]
+
+    def falling_threshold(self, code, low, high, signal="resetb"):
+        self.measured.append(code)
+        value = self.thresholds[code]
+        if not low <= value <= high:
+            raise MeasureError("outside")
+        return value
+
+    def ramp_threshold(self, code, rate=bench.RAMP_RATE):
+        return self.thresholds[code] - 0.02
+
+
+TAPS = [1.4836 + 0.005 * tap for tap in range(32)]
+
+
+def test_exhaustive_best_of_equal_steps():
+    best, _, at_rest = bench.exhaustive_best(SweptMacro(TAPS), 1.560)
+    assert best == 15
+    assert sorted(at_rest) == [15, 16]
+
+
+def test_exhaustive_best_with_a_swapped_bit_finds_the_nearest_tap():
+    # bit 2 of the tap tree swapped: code c reaches tap c ^ 4
+    macro = SweptMacro([TAPS[code ^ 4] for code in range(32)])
+    best, _, at_rest = bench.exhaustive_best(macro, 1.560)
+    assert best == 15 ^ 4
+    assert at_rest[best] == pytest.approx(TAPS[15])
+
+
+def test_exhaustive_best_widens_past_a_misread_sweep():
+    macro = SweptMacro(TAPS, misread={16})
+    best, _, at_rest = bench.exhaustive_best(macro, 1.560)
+    assert best == 15
+    assert len(macro.sweeps) == 4
+
+
+@pytest.mark.parametrize("shift, end", [(0.2, 0), (-0.2, 31)])
+def test_exhaustive_best_at_the_ends_of_the_range(shift, end):
+    macro = SweptMacro([value + shift for value in TAPS])
+    best, _, at_rest = bench.exhaustive_best(macro, 1.560)
+    assert best == end
+    assert list(at_rest) == [end]
+
+
+class FlakySession:
+    """A session whose first transient loses its operating point, as ngspice does at ss_cold."""
+
+    def __init__(self, failures, fallbacks=0):
+        self.failures = failures
+        self.fallbacks = fallbacks
+        self.failure = "ngspice reported 'Error: no such vector v(vdd)' during: tran"
+        self.commands = []
+        self.altered = []
+
+    def command(self, text):
+        self.commands.append(text.splitlines()[0])
+        if text.startswith("alter vlevel"):
+            self.altered.append(text)
+        if text.startswith("tran"):
+            if self.failures:
+                self.failures -= 1
+                raise bench.SpiceError(self.failure)
+            path = text.splitlines()[1].split()[1]
+            rows = [" ".join(f"{t:g} {1.5 + t}" for _ in bench.SAVED) for t in (0.0, 1e-6, 2e-6)]
+            with open(path, "w") as handle:
+                handle.write("\n".join(rows) + "\n")
+            if self.fallbacks:
+                self.fallbacks -= 1
+                return "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nInitial Transient Solution"
+        return ""
+
+
+def flaky_macro(tmp_path, failures, fallbacks=0):
+    macro = bench.Macro.__new__(bench.Macro)
+    macro.setting = bench.Setting(str(tmp_path / "h"), str(tmp_path / "n"), str(tmp_path), "ss_cold", -40.0, 1.62)
+    macro.session = FlakySession(failures, fallbacks)
+    macro.runs = 0
+    return macro
+
+
+def test_fallback_operating_point_is_retried_then_reported(tmp_path):
+    macro = flaky_macro(tmp_path, 0, fallbacks=1)
+    macro.transient(2e-6, 1e-6)
+    assert macro.session.commands[1] == "option gminsteps=100 srcsteps=100"
+    macro = flaky_macro(tmp_path, 0, fallbacks=2)
+    with pytest.raises(bench.OperatingPointError, match="transient fallback"):
+        macro.transient(2e-6, 1e-6)
+    assert macro.session.commands[-1] == "option gminsteps=0 srcsteps=0"
+
+
+def test_transient_retried_once_with_more_steps_then_set_back(tmp_path):
+    macro = flaky_macro(tmp_path, 1)
+    wave = macro.transient(2e-6, 1e-6)
+    assert wave["vdd"][-1] == pytest.approx(1.500002)
+    assert macro.session.commands == ["tran 1e-06 2e-06", "option gminsteps=100 srcsteps=100",
+                                      "tran 1e-06 2e-06", "option gminsteps=0 srcsteps=0"]
+
+
+def test_transient_that_fails_twice_raises(tmp_path):
+    macro = flaky_macro(tmp_path, 2)
+    with pytest.raises(bench.SpiceError, match="no such vector"):
+        macro.transient(2e-6, 1e-6)
+    assert macro.session.commands[-1] == "option gminsteps=0 srcsteps=0"
+
+
+def test_transient_op_that_fails_its_own_fallback_is_retried(tmp_path):
+    macro = flaky_macro(tmp_path, 1)
+    macro.session.failure = "ngspice reported 'Error: Transient op failed, timestep too small' during: tran"
+    macro.transient(2e-6, 1e-6)
+    assert macro.session.commands[1] == "option gminsteps=100 srcsteps=100"
+
+
+def test_other_ngspice_errors_are_not_retried(tmp_path):
+    macro = flaky_macro(tmp_path, 1)
+    macro.session.failure = "ngspice reported 'Error: unknown subckt' during: tran"
+    with pytest.raises(bench.SpiceError, match="unknown subckt"):
+        macro.transient(2e-6, 1e-6)
+    assert len(macro.session.commands) == 1
+
+
+def test_powered_runs_again_from_zero_only_where_the_operating_point_is_lost():
+    macro = bench.Macro.__new__(bench.Macro)
+    calls = []
+
+    def run(lead, power_up):
+        calls.append((lead, power_up))
+        if len(calls) == 1 and lost:
+            raise bench.OperatingPointError("lost")
+        return lead
+
+    lost = True
+    assert macro.powered(5e-6, run) == bench.POWER_PRESET
+    assert calls == [(5e-6, False), (bench.POWER_PRESET, True)]
+    calls.clear()
+    lost = False
+    assert macro.powered(5e-6, run) == 5e-6
+    assert calls == [(5e-6, False)]
+    assert bench.powered_start(1.56, True) == [(0, 0.0), (bench.POWER_RAMP, 1.56)]
+    assert bench.powered_start(1.56, False) == [(0, 1.56)]
+    assert bench.powered_start(1.56, True, 1.65) == [(0, 0.0), (bench.POWER_RAMP, 1.65), (bench.POWER_TOP, 1.65),
+                                                      (bench.POWER_TOP + bench.POWER_RAMP, 1.56)]
+
+
+def test_reset_sets_the_temperature_again(tmp_path):
+    macro = flaky_macro(tmp_path, 0)
+    macro.temperature = None
+    macro.reset()
+    assert macro.session.commands == ["reset"]
+    macro.set_temperature(-40.0)
+    macro.reset()
+    assert macro.session.commands[-2:] == ["reset", "option temp=-40"]

@@ -111,6 +111,47 @@ def test_bisection_finds_rising_threshold():
     assert found == pytest.approx(1.5987, abs=0.2e-3)
 
 
+def counting(threshold, falling=True):
+    calls = []
+
+    def decide(level):
+        calls.append(level)
+        return level < threshold if falling else level > threshold
+    return decide, calls
+
+
+def test_bisection_with_known_sense_skips_the_ends():
+    decide, calls = counting(1.5617)
+    found = measure.bisect_threshold(decide, 1.50, 1.62, 0.2e-3, low_decides=True)
+    assert found == pytest.approx(1.5617, abs=0.2e-3)
+    assert 1.50 not in calls and 1.62 not in calls
+    decide, calls = counting(1.5987, falling=False)
+    found = measure.bisect_threshold(decide, 1.50, 1.62, 0.2e-3, low_decides=False)
+    assert found == pytest.approx(1.5987, abs=0.2e-3)
+    assert 1.50 not in calls and 1.62 not in calls
+
+
+def test_bisection_with_known_sense_near_an_end_runs_that_end():
+    decide, calls = counting(1.61995)
+    found = measure.bisect_threshold(decide, 1.50, 1.62, 0.2e-3, low_decides=True)
+    assert found == pytest.approx(1.61995, abs=0.2e-3)
+    assert calls[-1] == 1.62
+    decide, calls = counting(1.50005)
+    found = measure.bisect_threshold(decide, 1.50, 1.62, 0.2e-3, low_decides=True)
+    assert found == pytest.approx(1.50005, abs=0.2e-3)
+    assert calls[-1] == 1.50
+
+
+def test_bisection_with_known_sense_outside_the_window_fails():
+    for threshold in (1.45, 1.70):
+        decide, _ = counting(threshold)
+        with pytest.raises(MeasureError):
+            measure.bisect_threshold(decide, 1.50, 1.62, 0.2e-3, low_decides=True)
+    decide, _ = counting(1.5617)
+    with pytest.raises(MeasureError):
+        measure.bisect_threshold(decide, 1.50, 1.62, 0.2e-3, low_decides=False)
+
+
 def test_bisection_without_trip_fails():
     with pytest.raises(MeasureError):
         measure.bisect_threshold(lambda level: False, 1.5, 1.6, 0.2e-3)

@@ -60,3 +60,28 @@ def test_trim_figures_and_verdict(tmp_path):
     assert results.verdict(write(tmp_path / "log", "x\nSIGNOFF OPEN sumtrip\n")) == "SIGNOFF OPEN sumtrip"
     with pytest.raises(results.ResultsError, match="verdict"):
         results.verdict(write(tmp_path / "cut", "PASS lock\n"))
+
+
+def test_bench_cpu_adds_every_run_and_fails_without_one(tmp_path):
+    for run, seconds in (("tt", 50.5), ("tt_sample_1", 120.0), ("ss_cold", 80.0)):
+        (tmp_path / "thresh" / run).mkdir(parents=True)
+        write(tmp_path / "thresh" / run / "command.log", f"thresh at x\ncpu_s = {seconds}\n")
+    assert results.bench_cpu(str(tmp_path), "thresh") == (3, pytest.approx(250.5), 120.0)
+    with pytest.raises(results.ResultsError, match="missing"):
+        results.bench_cpu(str(tmp_path), "trim")
+    (tmp_path / "stuck" / "tt").mkdir(parents=True)
+    with pytest.raises(results.ResultsError, match="no run of stuck"):
+        results.bench_cpu(str(tmp_path), "stuck")
+    write(tmp_path / "stuck" / "tt" / "command.log", "stuck at tt\n")
+    with pytest.raises(results.spice.SpiceError):
+        results.bench_cpu(str(tmp_path), "stuck")
+
+
+def test_render_with_the_core_and_bench_times(tmp_path):
+    rows = results.read_table(write(tmp_path / "table.md", TABLE))
+    names = {"supply current at 1.8 V": "quiescent", "falling threshold after trim": "trim_27c"}
+    core = (rows[:1], "SIGNOFF OPEN sumtrip_core")
+    text = results.render(rows, names, "the CI run", "SIGNOFF OPEN x", {"cpu_s": 357.0, "decision_us": 3.384,
+                          "transients": 34.0}, 28, core, {"thresh": (93, 9000.4, 175.2)})
+    assert "SIGNOFF OPEN sumtrip_core" in text and "Drawn core" in text
+    assert "* - thresh" in text and "- 93" in text and "- 9000" in text and "- 175" in text

@@ -2,11 +2,11 @@
 * one bandgap at the corner supply, one at 1.35 V
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1
-xbgr vdd 0 vbg vref pb sumtrip_bgr
+xbgr vdd 0 vbg vref pb valid sumtrip_bgr
 
 vlow suplow 0 pwl(0 0 10u 1.35)
 rlow suplow vddlow 1
-xlow vddlow 0 vbglow vreflow pblow sumtrip_bgr
+xlow vddlow 0 vbglow vreflow pblow validlow sumtrip_bgr
 
 .save v(vbg) v(vref) v(vbglow) i(vsup)
 .tran 100n 200u

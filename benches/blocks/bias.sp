@@ -1,7 +1,7 @@
 * sumtrip_bias block testbench
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1
-xbgr vdd 0 vbg vref pb sumtrip_bgr
+xbgr vdd 0 vbg vref pb valid sumtrip_bgr
 vmeas vdd vddbias 0
 xbias vddbias 0 pb pbc idg sumtrip_bias
 

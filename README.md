@@ -26,37 +26,45 @@ VDD so that the selected tap equals VREF at the threshold, 1.4825 V + 5 mV per c
 PMOS-input comparator with cross-coupled loads adds about 40 mV of hysteresis at VDD. Its
 output OK goes to the trim logic directly and to RESETB through a deglitch delay that
 slows only the release. A ready detector holds RESETB low from VDD = 0.9 V until the
-comparator's tail current is up.
+comparator's tail current is up and the bandgap reports itself valid, and a supply sense
+asserts RESETB from a stored supply when VDD falls below about 1.3 V.
+
+The comparator, the bias generator and the ready detector are drawn by hand-placed gdstk
+scripts (doc/sumtrip_cmp.png, doc/sumtrip_bias.png, doc/sumtrip_rdy.png), and every
+whole-macro bench simulates them from their extracted layouts.
 
 ## Results
 
-Figures from the sign-off run in `.ci/run` on a clean clone of commit 293fde5, on the
-schematic netlists at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C)
-corners. The whole table, with every row's limit and status, is in doc/results.rst.
+Figures from the sign-off run in `.ci/run` on a clean clone of commit d122561, at the tt,
+ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners, with the comparator,
+bias generator and ready detector simulated from their extracted layouts and the other
+blocks from their schematics. The whole table, with every row's limit and status, is in
+doc/results.rst.
 
 | row | figure | limit | status |
 |---|---|---|---|
-| function_typ (trimmed falling threshold, tt) | 1.5571 V | 1.548 to 1.572 V | met |
-| function_corners | 1.5567 to 1.5582 V | 1.548 to 1.572 V | met |
-| trim_27c (16 mismatch samples a corner) | 1.4122 to 1.6777 V, 27 of 48 outside | 1.548 to 1.572 V | missed, pending |
-| tempco_frozen (-40, 85, 125 C) | 1.5535 to 1.5574 V | 1.52 to 1.60 V | met |
-| hysteresis | 40.4 to 48.3 mV | 20 to 60 mV | met |
-| hysteresis_mismatch (own row, 30 samples a corner) | 14.2 to 69 mV, 8 of 90 outside | 20 to 60 mV | missed, pending |
-| brownout_stairs, dropout_hold (own rows) | at most 0.0008 and 0.0015 % of VDD | 10 % | met |
-| powerup_hold (1 us, 100 us, 1 ms ramps) | at most 0.0048 % of VDD | 10 % | met |
-| powerup_release | 34.3 to 54.5 us | 20 to 80 us | met |
-| brownout_assert | at most 2.45 us | 5 us | met |
-| trim_code, trim_cycles | -1 to 0 codes, 30 cycles | +-1 code, 40 cycles | met |
-| quiescent (1.8 V, tt, 27 C, from a transient) | 6.61 uA | 16 uA | met |
-| bandgap_loop_pm (1.35 and 1.98 V) | at least 66.4 deg | 45 deg | met |
-| bandgap_startup, bandgap_startup_fast | valid from 1.198 V, settles in 5.64 us | 1.35 V, 10 us | met |
+| function_typ (trimmed falling threshold, tt) | 1.5583 V | 1.548 to 1.572 V | met |
+| function_corners | 1.5583 to 1.5617 V | 1.548 to 1.572 V | met |
+| trim_27c (16 mismatch samples a corner) | 1.5562 to 1.5633 V, all 48 inside | 1.548 to 1.572 V | met |
+| tempco_frozen (-40, 85, 125 C) | 1.5515 to 1.5667 V | 1.52 to 1.60 V | met |
+| hysteresis | 31.4 to 44.5 mV | 20 to 60 mV | met |
+| hysteresis_mismatch (own row, 30 samples a corner) | 28.4 to 55.4 mV, all 90 inside | 20 to 60 mV | met |
+| powerup_hold (1 us, 100 us, 1 ms ramps) | at most 0.0086 % of VDD | 10 % | met |
+| powerup_release | 34.9 to 56.3 us | 20 to 80 us | met |
+| brownout_assert | at most 0.89 us | 5 us | met |
+| trim_code, trim_cycles | 0 codes, 30 cycles | +-1 code, 40 cycles | met |
+| quiescent (1.8 V, tt, 27 C, from a transient) | 11.8 uA | 16 uA | met |
+| bandgap_loop_pm (1.35 and 1.98 V) | at least 62.9 deg | 45 deg | met |
+| bandgap_startup, bandgap_startup_fast | valid from 1.315 V, settles in 6.82 us | 1.35 V, 10 us | met |
 | ripple_immunity (stretch) | 0 false resets | 0 | met |
-| untrimmed_spread (stretch) | 125 % of 1.560 V (ss_cold) | 4 % (3 sigma) | missed, pending |
+| untrimmed_spread (stretch, 30 samples a corner) | mean +- 3 sigma -3.48 to +4.34 % of 1.560 V | +-4 % | missed at ss_cold |
+| dip, dropout, stuck-bandgap, bandgap-offset, high-state and noise rows (own) | every one met, noise 3 sigma at most 2.20 mV (an estimate) | see doc/results.rst | met |
 | model_agreement, logic_bench, logic_reset, flow_routed, flow_slack | not built yet | | pending |
 
-The same run took 90 minutes on 8 cores, against a plan of about 30, and one trim run at tt
-took 342 s of CPU time. The mismatch rows miss because the bandgap amplifier's offset is
-multiplied at its quarter taps, which is the next work on the circuit.
+The drawn core (signoff/sumtrip_core.toml) passes LVS, extraction and core_hysteresis,
+and its DRC stays open only on Magic's poly.11 markers at the bends of the ring gates
+(listed in signoff/pending with the reason). The same CI run took 25 minutes on 8 cores,
+against a plan of about 30, and ended in SIGNOFF OPEN for both configurations.
 
 ## Pins
 
@@ -77,15 +85,15 @@ multiplied at its quarter taps, which is the next work on the circuit.
 | rtl/ | trim_sar.sv (the search) and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches for sign-off; benches/blocks/ holds block testbenches |
 | sumtrip/ | Python: measurements, ngspice sessions for the command benches |
-| scripts/ | ring NMOS menu, gm/ID tables, block bench runner, divider netlist generator |
+| scripts/ | ring NMOS menu, gm/ID tables, block bench runner, divider netlist generator, the core's layout scripts (core_cmp.py, core_bias.py, core_rdy.py) |
 | tables/ | generated ring menu and gm/ID, fT and delay tables (each says its generator) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, design review, datasheet material |
+| doc/ | design notes, design review, results, crossed corners, bandgap offset and headroom, frozen code over mismatch samples, layout pictures |
 
 ## Running it
 
-The machine needs ngspice 45, Verilator, Magic, netgen, the SKY130 kit under `$PDK_ROOT`
-and the `signoff` command. Python packages are in requirements.txt.
+The machine needs ngspice 45, Verilator, Magic, netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT` and the `signoff` command. Python packages are in requirements.txt.
 
 | command | what it does |
 |---|---|
@@ -96,17 +104,23 @@ and the `signoff` command. Python packages are in requirements.txt.
 | `make cases CORNER=tt` | steady brown-out staircase and supply dropouts of 1 us to 1 ms |
 | `make results RUN="..." CI_MINUTES=N` | doc/results.rst from the last sign-off run |
 | `make gmid`, `make elt` | gm/ID tables, ring NMOS menu |
-| `make signoff` | the whole sign-off |
+| `make core` | draws sumtrip_cmp, sumtrip_bias and sumtrip_rdy into build/gds/ (`make core-png` redraws the pictures in doc/) |
+| `make crossings RUN="..."` | each block's bench at five crossed corners, into doc/crossings.rst |
+| `make tempco-mismatch RUN="..."` | frozen-code threshold over mismatch samples, into doc/tempco_mismatch.rst |
+| `make signoff` | the whole sign-off, drawn core and macro |
 
-`.ci/run` builds everything from source, runs `make test` and then
-`signoff run signoff/sumtrip.toml`.
+`.ci/run` builds everything from source, runs `make test` and then `signoff run` on
+signoff/sumtrip_core.toml (DRC, LVS and extraction of the drawn core, and the comparator's
+hysteresis on its extracted netlist) and on signoff/sumtrip.toml (the whole macro, with
+the drawn cells simulated from their extracted layouts).
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. It runs the benches
 at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where the
 specification asks for it, and holds each figure to the specification's limits, which are
-locked in signoff/sumtrip.limits.toml. The last line of its output is the verdict, and only
+locked in signoff/sumtrip.limits.toml and, for the drawn core, in
+signoff/sumtrip_core.limits.toml. The last line of its output is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, signoff/pending, which also names every part of the specification that is not built
 yet.
