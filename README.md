@@ -35,7 +35,7 @@ whole-macro bench simulates them from their extracted layouts.
 
 ## Results
 
-Figures from the sign-off run in `.ci/run` on a clean clone of commit d122561, at the tt,
+Figures from the sign-off run in `.ci/run` on a clean clone of commit 5b010c3, at the tt,
 ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners, with the comparator,
 bias generator and ready detector simulated from their extracted layouts and the other
 blocks from their schematics. The whole table, with every row's limit and status, is in
@@ -63,7 +63,7 @@ doc/results.rst.
 
 The drawn core (signoff/sumtrip_core.toml) passes LVS, extraction and core_hysteresis,
 and its DRC stays open only on Magic's poly.11 markers at the bends of the ring gates
-(listed in signoff/pending with the reason). The same CI run took 25 minutes on 8 cores,
+(listed in signoff/pending with the reason). The same CI run took 30 minutes on 8 cores,
 against a plan of about 30, and ended in SIGNOFF OPEN for both configurations.
 
 ## Pins
