@@ -8,9 +8,9 @@ NGSPICE_SCRIPTS ?= $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngs
 
 COSIM := build/cosim/trim_cosim.so
 
-.PHONY: all cosim elt gmid headroom test typ trim cases blocks signoff results tempco-mismatch crossings core core-png clean
+.PHONY: all cosim model model-records elt gmid headroom test typ trim cases blocks signoff results tempco-mismatch crossings core core-png datasheet clean
 
-all: cosim
+all: cosim model
 
 # trim logic for d_cosim, built by Verilator through ngspice's vlnggen
 cosim: $(COSIM)
@@ -20,6 +20,21 @@ $(COSIM): rtl/trim_cosim.v rtl/trim_sar.sv
 	cp rtl/trim_cosim.v rtl/trim_sar.sv build/cosim/
 	cd build/cosim && ngspice -b $(NGSPICE_SCRIPTS)/vlnggen trim_cosim.v trim_sar.sv > vlnggen.log 2>&1
 	test -f $(COSIM)
+
+# behavioural model and its benches, built by Icarus; Verilator lints the model
+MODEL_SOURCES := rtl/sumtrip_model.sv rtl/trim_sar.sv
+MODEL_BENCHES := model_search model_records logic_bench logic_reset
+
+model: $(MODEL_BENCHES:%=build/model/%.vvp)
+
+build/model/%.vvp: benches/sv/%.sv $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL_SOURCES) $<
+	verilator --lint-only rtl/sumtrip_model.sv --top-module sumtrip_model
+
+# long records on the model with tables from block runs, too long for CI; RUN names the run
+model-records: model
+	$(PYTHON) scripts/model_records.py --run "$(RUN)"
 
 # ring NMOS menu (gdstk, Magic, netgen) and gm/ID, fT and delay tables
 elt:
@@ -78,7 +93,7 @@ core-png: core
 		klayout -zz -r scripts/layout_png.py -rd gds=build/gds/sumtrip_$$cell.gds -rd out=doc/sumtrip_$$cell.png || exit 1; \
 	done
 
-signoff: cosim core
+signoff: cosim model core
 	mkdir -p build
 	signoff run signoff/sumtrip_core.toml > build/signoff_core.log 2>&1; status=$$?; cat build/signoff_core.log; \
 	signoff run signoff/sumtrip.toml > build/signoff.log 2>&1; macro=$$?; cat build/signoff.log; \
@@ -87,6 +102,10 @@ signoff: cosim core
 # doc/results.rst from the last sign-off run; RUN names it and CI_MINUTES is its length
 results:
 	$(PYTHON) scripts/results.py --run "$(RUN)" --ci-minutes $(CI_MINUTES)
+
+# doc/datasheet.rst and its plots from the last sign-off and the model records; RUN names the sign-off run
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
 
 clean:
 	rm -rf build runs

@@ -12,7 +12,7 @@ from sumtrip import spice  # noqa: E402
 CONFIGS = ("signoff/sumtrip.limits.toml", "signoff/sumtrip.toml", "signoff/sumtrip_core.limits.toml",
            "signoff/sumtrip_core.toml")
 TRIM_FIGURES = ("cpu_s", "decision_us", "transients")
-COMMAND_BENCHES = ("typ", "trim", "tempco", "thresh", "stuck", "bgr_offset")
+COMMAND_BENCHES = ("typ", "trim", "tempco", "thresh", "stuck", "bgr_offset", "model", "logic", "flow")
 
 
 class ResultsError(Exception):

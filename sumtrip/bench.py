@@ -48,8 +48,11 @@ PRESET = 2e-6
 # rising threshold for a falling trial, below the falling threshold for a rising one
 ABOVE = 0.09
 BELOW = 0.075
-# code sweep: code 0 brings OK back up, then the trial code has its decision time
-SWEEP_RESET = 1e-6
+# code sweep: code 0 brings OK back up, then the trial code has its decision time. With the
+# divider's bit 2 swapped (tap_bit_swap), code 0 is tap 4, whose rising threshold lies about
+# 12 mV below the first sweep's level at tt. In 1 us OK did not rise there, so codes 12 to
+# 15 read as falling at 1.554 V; 3 us reads them right.
+SWEEP_RESET = 3e-6
 SWEEP_TRIAL = 3e-6
 LEAF_CELLS = ("sumtrip_bgr", "sumtrip_bias", "sumtrip_div", "sumtrip_cmp", "sumtrip_rdy", "sumtrip_dgl")
 
@@ -300,7 +303,8 @@ class Macro:
             try:
                 self._run(run)
             finally:
-                self.session.command("option gminsteps=0 srcsteps=0")
+                # 1 is ngspice's default (adaptive stepping); 0 would switch stepping off
+                self.session.command("option gminsteps=1 srcsteps=1")
         wave = read_wrdata(data, SAVED)
         os.remove(data)
         return wave

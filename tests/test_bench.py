@@ -425,7 +425,7 @@ def test_fallback_operating_point_is_retried_then_reported(tmp_path):
     macro = flaky_macro(tmp_path, 0, fallbacks=2)
     with pytest.raises(bench.OperatingPointError, match="transient fallback"):
         macro.transient(2e-6, 1e-6)
-    assert macro.session.commands[-1] == "option gminsteps=0 srcsteps=0"
+    assert macro.session.commands[-1] == "option gminsteps=1 srcsteps=1"
 
 
 def test_transient_retried_once_with_more_steps_then_set_back(tmp_path):
@@ -433,14 +433,14 @@ def test_transient_retried_once_with_more_steps_then_set_back(tmp_path):
     wave = macro.transient(2e-6, 1e-6)
     assert wave["vdd"][-1] == pytest.approx(1.500002)
     assert macro.session.commands == ["tran 1e-06 2e-06", "option gminsteps=100 srcsteps=100",
-                                      "tran 1e-06 2e-06", "option gminsteps=0 srcsteps=0"]
+                                      "tran 1e-06 2e-06", "option gminsteps=1 srcsteps=1"]
 
 
 def test_transient_that_fails_twice_raises(tmp_path):
     macro = flaky_macro(tmp_path, 2)
     with pytest.raises(bench.SpiceError, match="no such vector"):
         macro.transient(2e-6, 1e-6)
-    assert macro.session.commands[-1] == "option gminsteps=0 srcsteps=0"
+    assert macro.session.commands[-1] == "option gminsteps=1 srcsteps=1"
 
 
 def test_transient_op_that_fails_its_own_fallback_is_retried(tmp_path):

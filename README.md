@@ -82,17 +82,19 @@ against a plan of about 30, and ended in SIGNOFF OPEN for both configurations.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and sumtrip_ana, which joins them |
-| rtl/ | trim_sar.sv (the search) and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches for sign-off; benches/blocks/ holds block testbenches |
+| rtl/ | trim_sar.sv (the search), its d_cosim wrapper, and sumtrip_model.sv, the real-number behavioural model |
+| benches/ | ngspice decks and command benches for sign-off; benches/blocks/ holds block testbenches and benches/sv/ the SystemVerilog benches of the logic and the model |
+| flow/ | configuration and SDC of the trim logic for the stock OpenROAD flow (scripts/flow.sh runs it) |
 | sumtrip/ | Python: measurements, ngspice sessions for the command benches |
 | scripts/ | ring NMOS menu, gm/ID tables, block bench runner, divider netlist generator, the core's layout scripts (core_cmp.py, core_bias.py, core_rdy.py) |
-| tables/ | generated ring menu and gm/ID, fT and delay tables (each says its generator) |
+| tables/ | generated ring menu, gm/ID, fT and delay tables, and the model's table at tt (each says its generator) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, design review, results, crossed corners, bandgap offset and headroom, frozen code over mismatch samples, layout pictures |
+| doc/ | datasheet, design notes, design review, results, model records, crossed corners, bandgap offset and headroom, frozen code over mismatch samples, plots and layout pictures |
 
 ## Running it
 
-The machine needs ngspice 45, Verilator, Magic, netgen, KLayout, the SKY130 kit under
+The machine needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout, the SKY130 kit under
 `$PDK_ROOT` and the `signoff` command. Python packages are in requirements.txt.
 
 | command | what it does |
@@ -107,6 +109,9 @@ The machine needs ngspice 45, Verilator, Magic, netgen, KLayout, the SKY130 kit 
 | `make core` | draws sumtrip_cmp, sumtrip_bias and sumtrip_rdy into build/gds/ (`make core-png` redraws the pictures in doc/) |
 | `make crossings RUN="..."` | each block's bench at five crossed corners, into doc/crossings.rst |
 | `make tempco-mismatch RUN="..."` | frozen-code threshold over mismatch samples, into doc/tempco_mismatch.rst |
+| `make model` | builds the behavioural model and its SystemVerilog benches with Icarus, and lints the model with Verilator |
+| `make model-records RUN="..."` | the model's thresholds at every code, the frozen code from -40 to 125 C and the release over supply ramps of 1 us to 10 ms, into doc/model_records.rst |
+| `make datasheet RUN="..."` | doc/datasheet.rst and its plots from the last sign-off run and the model records |
 | `make signoff` | the whole sign-off, drawn core and macro |
 
 `.ci/run` builds everything from source, runs `make test` and then `signoff run` on
