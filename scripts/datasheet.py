@@ -76,6 +76,8 @@ def span(numbers, digits):
 
 
 def digits_for(numbers):
+    if all(float(number).is_integer() for number in numbers):
+        return 0
     largest = max(abs(number) for number in numbers) or 1.0
     if largest >= 100:
         return 1
@@ -106,7 +108,10 @@ def characteristics(names, rows, values, units):
         digits = digits_for(everything) if everything else 0
         cells = [f"{name}{' (stretch)' if row.get('stretch') else ''}: {row['about']}", limit_text(row)]
         for corner in CORNERS:
-            cells.append(span(found[corner], digits) if corner in found else "not run")
+            if corner in found:
+                cells.append(span(found[corner], digits))
+            else:
+                cells.append("not run" if corner in row.get("corners", CORNERS) else "not a corner of the row")
         cells += [units.get(name, row.get("unit", "")), SOURCES.get(name, MACRO_SOURCE)]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
@@ -134,47 +139,44 @@ def power_cycle_waves(signoff, workdir):
     return wave
 
 
-def plot_waves(wave, path):
+def new_plot(height=3.0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(6.4, 3.0))
-    axis.plot(wave["time"] * 1e6, wave["vdd"], label="VDD")
-    axis.plot(wave["time"] * 1e6, wave["resetb"], label="RESETB")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("Power-up on a 100 us ramp, then a step to 1.45 V (tt, 27 C)", fontsize=9)
-    axis.legend(fontsize=8)
+    return plt.subplots(figsize=(6.4, height))
+
+
+def save_plot(figure, axis, path, title, xlabel, ylabel, legend=8):
+    import matplotlib.pyplot as plt
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    if legend:
+        axis.legend(fontsize=legend)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=PLOT_DPI)
     plt.close(figure)
+
+
+def plot_waves(wave, path):
+    figure, axis = new_plot()
+    axis.plot(wave["time"] * 1e6, wave["vdd"], label="VDD")
+    axis.plot(wave["time"] * 1e6, wave["resetb"], label="RESETB")
+    save_plot(figure, axis, path, "Power-up on a 100 us ramp, then a step to 1.45 V (tt, 27 C)", "time (us)", "V")
 
 
 def plot_codes(records, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     codes = [row["code"] for row in records["codes"]]
-    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    figure, axis = new_plot()
     axis.plot(codes, [row["vfall_v"] for row in records["codes"]], "o-", markersize=3, label="falling")
     axis.plot(codes, [row["vrise_v"] for row in records["codes"]], "o-", markersize=3, label="rising")
     axis.axhline(1.560, color="grey", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("threshold (V)")
-    axis.set_title("Thresholds against code at rest (model, tt, 27 C)", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=PLOT_DPI)
-    plt.close(figure)
+    save_plot(figure, axis, path, "Thresholds against code at rest (model, tt, 27 C)", "trim code", "threshold (V)")
 
 
 def plot_frozen(records, values, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    figure, axis = new_plot()
     axis.plot([row["temp"] for row in records["frozen"]], [row["vfall_v"] for row in records["frozen"]], "o-",
               markersize=3, label=f"model, tt, code {records['frozen_code']}")
     for corner, marker in zip(CORNERS, "sv^"):
@@ -182,36 +184,23 @@ def plot_frozen(records, values, path):
             axis.plot([-40, 85, 125], values["tempco_frozen"][corner], marker, label=f"transistors, {corner}")
     for limit in (1.520, 1.600):
         axis.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("falling threshold (V)")
-    axis.set_title("Falling threshold with the 27 C code frozen", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=PLOT_DPI)
-    plt.close(figure)
+    save_plot(figure, axis, path, "Falling threshold with the 27 C code frozen", "temperature (C)",
+              "falling threshold (V)", legend=7)
 
 
 def plot_trim(values, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     samples = values.get("trim_27c", {})
     if not samples:
         raise DatasheetError("the sign-off run has no trim_27c figures")
-    figure, axis = plt.subplots(figsize=(6.4, 2.8))
+    figure, axis = new_plot(2.8)
     for index, corner in enumerate(CORNERS):
         found = samples.get(corner, [])
         axis.plot(np.full(len(found), index) + np.linspace(-0.2, 0.2, len(found)), found, "o", markersize=4)
     for limit in (1.548, 1.572):
         axis.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_ylabel("trimmed falling threshold (V)")
-    axis.set_title("Trimmed threshold at 27 C over 16 mismatch samples a corner (core extracted)", fontsize=9)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=PLOT_DPI)
-    plt.close(figure)
+    save_plot(figure, axis, path, "Trimmed threshold at 27 C over 16 mismatch samples a corner (core extracted)",
+              "corner", "trimmed falling threshold (V)", legend=0)
 
 
 def read_pending(path):

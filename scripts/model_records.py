@@ -17,9 +17,10 @@ TARGET = 1.560
 FROZEN_LIMITS = (1.520, 1.600)
 RELEASE_LIMITS = (20.0, 80.0)
 
-CODE_LINE = re.compile(r"^code (\d+) vfall_v (\S+) vrise_v (\S+)$")
-RELEASE_LINE = re.compile(r"^ramp_us (\S+) rising_v (\S+) crossed_us (\S+) released_us (\S+) release_us (\S+) "
-                          r"early_release_v (\S+)$")
+NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+CODE_LINE = re.compile(rf"^code (\d+) vfall_v {NUMBER} vrise_v {NUMBER}$")
+RELEASE_LINE = re.compile(rf"^ramp_us {NUMBER} rising_v {NUMBER} crossed_us {NUMBER} released_us {NUMBER} "
+                          rf"release_us {NUMBER} early_release_v {NUMBER}$")
 
 
 class RecordError(Exception):
@@ -135,7 +136,7 @@ def main():
     except RecordError as error:
         sys.exit(f"model_records: {error}")
 
-    record = {"run": args.run, "date": f"{datetime.date.today():%Y-%m-%d}", "source": source,
+    record = {"generated_by": "scripts/model_records.py (make model-records)", "run": args.run, "date": f"{datetime.date.today():%Y-%m-%d}", "source": source,
               "codes": [{"code": code, "vfall_v": fall, "vrise_v": rise} for code, (fall, rise) in enumerate(codes)],
               "frozen_code": frozen,
               "frozen": [{"temp": temp, "vfall_v": value} for temp, value in over_temp.items()],

@@ -57,3 +57,9 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(str(tmp_path / "none.csv"))
+
+
+def test_counts_print_as_whole_numbers():
+    assert datasheet.digits_for([0.0, 3.0]) == 0
+    assert datasheet.digits_for([0.2976]) == 4
+    assert datasheet.digits_for([42.46, 31.38]) == 2

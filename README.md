@@ -35,11 +35,11 @@ whole-macro bench simulates them from their extracted layouts.
 
 ## Results
 
-Figures from the sign-off run in `.ci/run` on a clean clone of commit 5b010c3, at the tt,
+Figures from the sign-off run in `.ci/run` on a clean clone of commit 03fd25d, at the tt,
 ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners, with the comparator,
 bias generator and ready detector simulated from their extracted layouts and the other
 blocks from their schematics. The whole table, with every row's limit and status, is in
-doc/results.rst.
+doc/results.rst, and the datasheet is doc/datasheet.rst.
 
 | row | figure | limit | status |
 |---|---|---|---|
@@ -47,24 +47,28 @@ doc/results.rst.
 | function_corners | 1.5583 to 1.5617 V | 1.548 to 1.572 V | met |
 | trim_27c (16 mismatch samples a corner) | 1.5562 to 1.5633 V, all 48 inside | 1.548 to 1.572 V | met |
 | tempco_frozen (-40, 85, 125 C) | 1.5515 to 1.5667 V | 1.52 to 1.60 V | met |
-| hysteresis | 31.4 to 44.5 mV | 20 to 60 mV | met |
-| hysteresis_mismatch (own row, 30 samples a corner) | 28.4 to 55.4 mV, all 90 inside | 20 to 60 mV | met |
+| hysteresis | 31.4 to 44.7 mV | 20 to 60 mV | met |
+| hysteresis_mismatch (own row, 30 samples a corner) | 28.4 to 51.4 mV, all 90 inside | 20 to 60 mV | met |
 | powerup_hold (1 us, 100 us, 1 ms ramps) | at most 0.0086 % of VDD | 10 % | met |
 | powerup_release | 34.9 to 56.3 us | 20 to 80 us | met |
 | brownout_assert | at most 0.89 us | 5 us | met |
 | trim_code, trim_cycles | 0 codes, 30 cycles | +-1 code, 40 cycles | met |
 | quiescent (1.8 V, tt, 27 C, from a transient) | 11.8 uA | 16 uA | met |
+| model_agreement (model minus transistors at the transistors' code) | +0.28 to +0.47 mV | +-4 mV | met |
 | bandgap_loop_pm (1.35 and 1.98 V) | at least 62.9 deg | 45 deg | met |
 | bandgap_startup, bandgap_startup_fast | valid from 1.315 V, settles in 6.82 us | 1.35 V, 10 us | met |
+| logic_bench, logic_reset (trim logic around the model, Icarus) | 0 failed checks, 0 unknown output bits | 0 | met |
+| flow_routed, flow_slack (OpenROAD flow, sky130hd, slow and fast) | 0 violations, worst slack +0.298 ns (hold, fast) | 0, at least 0 ns | met |
 | ripple_immunity (stretch) | 0 false resets | 0 | met |
 | untrimmed_spread (stretch, 30 samples a corner) | mean +- 3 sigma -3.48 to +4.34 % of 1.560 V | +-4 % | missed at ss_cold |
 | dip, dropout, stuck-bandgap, bandgap-offset, high-state and noise rows (own) | every one met, noise 3 sigma at most 2.20 mV (an estimate) | see doc/results.rst | met |
-| model_agreement, logic_bench, logic_reset, flow_routed, flow_slack | not built yet | | pending |
 
-The drawn core (signoff/sumtrip_core.toml) passes LVS, extraction and core_hysteresis,
-and its DRC stays open only on Magic's poly.11 markers at the bends of the ring gates
-(listed in signoff/pending with the reason). The same CI run took 30 minutes on 8 cores,
-against a plan of about 30, and ended in SIGNOFF OPEN for both configurations.
+The whole macro ends in SIGNOFF PASS, with the planted faults tap_bit_swap,
+no_fast_discharge and keep_on_trip caught. The drawn core (signoff/sumtrip_core.toml)
+passes LVS, extraction, core_hysteresis and short_drain_ring, and its DRC stays open only
+on Magic's poly.11 markers at the bends of the ring gates (listed in signoff/pending with
+the reason), so it ends in SIGNOFF OPEN. The same CI run took 40 minutes on 8 cores,
+against a plan of about 30 (see doc/results.rst).
 
 ## Pins
 
