@@ -103,9 +103,12 @@ signoff: cosim model core
 results:
 	$(PYTHON) scripts/results.py --run "$(RUN)" --ci-minutes $(CI_MINUTES)
 
-# doc/datasheet.rst and its plots from the last sign-off and the model records; RUN names the sign-off run
+# doc/datasheet.rst and its plots from the last sign-off and the model records; RUN names the
+# sign-off run, and SIGNOFF_RUN is its folder (a clean clone's build/signoff, for one)
+SIGNOFF_RUN ?= build/signoff
+
 datasheet:
-	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --signoff $(SIGNOFF_RUN)/sumtrip --core $(SIGNOFF_RUN)/sumtrip_core
 
 clean:
 	rm -rf build runs

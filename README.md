@@ -115,7 +115,7 @@ OpenROAD flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout, the SKY130 kit un
 | `make tempco-mismatch RUN="..."` | frozen-code threshold over mismatch samples, into doc/tempco_mismatch.rst |
 | `make model` | builds the behavioural model and its SystemVerilog benches with Icarus, and lints the model with Verilator |
 | `make model-records RUN="..."` | the model's thresholds at every code, the frozen code from -40 to 125 C and the release over supply ramps of 1 us to 10 ms, into doc/model_records.rst |
-| `make datasheet RUN="..."` | doc/datasheet.rst and its plots from the last sign-off run and the model records |
+| `make datasheet RUN="..." SIGNOFF_RUN=DIR` | doc/datasheet.rst and its plots from a sign-off run (its build/signoff folder, by default this checkout's) and the model records |
 | `make signoff` | the whole sign-off, drawn core and macro |
 
 `.ci/run` builds everything from source, runs `make test` and then `signoff run` on
