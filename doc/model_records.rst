@@ -6,7 +6,7 @@ from block runs at tt and each temperature on the schematic netlists, and are to
 CI. ``make model-records RUN=...`` writes this page and doc/model_records.json, from which
 the datasheet's plots are drawn. They are model figures, not transistor figures.
 
-Run: make model-records on commit 9233d80, 25 December 2026, block runs at 8 temperatures in 7.0 CPU minutes.
+Run: make model-records on commit 51e1941, 25 December 2026, block runs at 8 temperatures in 6.9 CPU minutes.
 
 Thresholds at every code, 27 C
 ------------------------------
