@@ -10,10 +10,14 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+from sumtrip import model  # noqa: E402
+from sumtrip.bench import TARGET  # noqa: E402
+from sumtrip.spice import SpiceError  # noqa: E402
+
 MODEL = [os.path.join(ROOT, "rtl", "sumtrip_model.sv"), os.path.join(ROOT, "rtl", "trim_sar.sv")]
 TEMPS = [-40.0, -15.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0]
 RAMPS_US = [1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 1000.0, 3000.0, 10000.0]
-TARGET = 1.560
 FROZEN_LIMITS = (1.520, 1.600)
 RELEASE_LIMITS = (20.0, 80.0)
 
@@ -47,13 +51,6 @@ def parse_release(text):
         raise RecordError(f"a release record gives one result line, not {len(found)}")
     values = [float(value) for value in found[0].groups()]
     return {"ramp_us": values[0], "rising_v": values[1], "release_us": values[4], "early_release_v": values[5]}
-
-
-def parse_search(text):
-    match = re.search(r"^model_code = (\d+)$", text, flags=re.M)
-    if not match:
-        raise RecordError("the model's search printed no code")
-    return int(match.group(1))
 
 
 def simulate(bench, tables, workdir, *plusargs):
@@ -118,8 +115,9 @@ def main():
         # thresholds of every code at 27 C, and the code that the model's search finds there
         codes = parse_codes(simulate(os.path.join(ROOT, "benches", "sv", "model_records.sv"), tables[27.0],
                                      os.path.join(workdir, "records"), "+record=codes"))
-        frozen = parse_search(simulate(os.path.join(ROOT, "benches", "sv", "model_search.sv"), tables[27.0],
-                                       os.path.join(workdir, "search"), f"+level={TARGET}"))
+        search = os.path.join(workdir, "search")
+        os.makedirs(search, exist_ok=True)
+        frozen = model.model_search(search, tables[27.0], TARGET)["model_code"]
 
         # that code frozen over temperature
         over_temp = {}
@@ -133,7 +131,7 @@ def main():
                                            os.path.join(workdir, "records"), "+record=release",
                                            f"+ramp_us={ramp:g}", f"+code={frozen}"))
                     for ramp in RAMPS_US]
-    except RecordError as error:
+    except (RecordError, SpiceError) as error:
         sys.exit(f"model_records: {error}")
 
     record = {"generated_by": "scripts/model_records.py (make model-records)", "run": args.run, "date": f"{datetime.date.today():%Y-%m-%d}", "source": source,

@@ -255,6 +255,33 @@ class OperatingPointError(SpiceError):
     """A transient whose operating point failed, or came only from ngspice's transient fallback."""
 
 
+def retried(session, text, fallback=(FALLBACK,)):
+    """An analysis in a session; where its operating point is lost, or came from a fallback
+    that one of the fallback words names, it runs once more with RETRY_STEPS gmin and source
+    steps, which are then set back. Returns what ngspice printed; OperatingPointError where
+    the second try fails too."""
+    def once():
+        try:
+            output = session.command(text)
+        except SpiceError as error:
+            if any(sign in str(error) for sign in OPERATING_POINT_LOST):
+                raise OperatingPointError(str(error)) from None
+            raise
+        if any(sign in (output or "") for sign in fallback):
+            raise OperatingPointError("the operating point came only from ngspice's transient fallback")
+        return output
+
+    try:
+        return once()
+    except OperatingPointError:
+        session.command(f"option gminsteps={RETRY_STEPS} srcsteps={RETRY_STEPS}")
+        try:
+            return once()
+        finally:
+            # 1 is ngspice's default (adaptive stepping); 0 would switch stepping off
+            session.command("option gminsteps=1 srcsteps=1")
+
+
 class Macro:
     """A session on the macro deck, with the runs that the benches are made of."""
 
@@ -273,17 +300,6 @@ class Macro:
         lines = [f"alter @vcode{bit}[pwl] = [ 0 {(code >> bit) & 1} 1 {(code >> bit) & 1} ]" for bit in range(5)]
         self.session.command("\n".join(lines))
 
-    def _run(self, run):
-        """One run; OperatingPointError where its operating point is lost or a fallback's."""
-        try:
-            output = self.session.command(run)
-        except SpiceError as error:
-            if any(sign in str(error) for sign in OPERATING_POINT_LOST):
-                raise OperatingPointError(str(error)) from None
-            raise
-        if FALLBACK in (output or ""):
-            raise OperatingPointError("the operating point came only from ngspice's transient fallback")
-
     def transient(self, stop, step=10e-9):
         """One transient; returns the saved waveforms.
 
@@ -296,15 +312,7 @@ class Macro:
         if os.path.exists(data):
             os.remove(data)
         run = f"tran {step:g} {stop:g}\nwrdata {data} {' '.join(f'v({node})' for node in SAVED)}"
-        try:
-            self._run(run)
-        except OperatingPointError:
-            self.session.command(f"option gminsteps={RETRY_STEPS} srcsteps={RETRY_STEPS}")
-            try:
-                self._run(run)
-            finally:
-                # 1 is ngspice's default (adaptive stepping); 0 would switch stepping off
-                self.session.command("option gminsteps=1 srcsteps=1")
+        retried(self.session, run)
         wave = read_wrdata(data, SAVED)
         os.remove(data)
         return wave

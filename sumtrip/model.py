@@ -502,28 +502,10 @@ class Block:
     def command(self, text):
         return self.session.command(text)
 
-    def _once(self, text):
-        try:
-            output = self.session.command(text)
-        except SpiceError as error:
-            if any(sign in str(error) for sign in bench.OPERATING_POINT_LOST):
-                raise bench.OperatingPointError(str(error)) from None
-            raise
-        if any(sign in output for sign in FALLBACK):
-            raise bench.OperatingPointError("the operating point came only from ngspice's transient fallback")
-        return output
-
     def solve(self, text):
         """An op or a transient, tried once more with gmin and source steps where its operating point is lost."""
         self.runs += 1
-        try:
-            return self._once(text)
-        except bench.OperatingPointError:
-            self.command(f"option gminsteps={bench.RETRY_STEPS} srcsteps={bench.RETRY_STEPS}")
-            try:
-                return self._once(text)
-            finally:
-                self.command("option gminsteps=1 srcsteps=1")
+        return bench.retried(self.session, text, FALLBACK)
 
     def operating_point(self):
         self.solve("op")

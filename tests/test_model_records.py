@@ -44,9 +44,3 @@ def test_release_is_timed_from_the_rising_threshold():
 def test_missing_doubled_or_garbled_release_fails(text):
     with pytest.raises(model_records.RecordError):
         model_records.parse_release(text)
-
-
-def test_search_code():
-    assert model_records.parse_search("model_code = 15\nmodel_cycles = 30\n") == 15
-    with pytest.raises(model_records.RecordError):
-        model_records.parse_search("model_cycles = 30\n")
