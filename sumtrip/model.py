@@ -187,11 +187,14 @@ def decision_delay(wave, vdd):
 
 def release_delay(wave):
     """From OK rising through half VDD to RESETB rising through half VDD after it; RESETB
-    must be low until OK rises."""
+    must be low until OK rises, and rise once (a second rise is a runt)."""
     time = wave["time"]
     start = measure.ratio_crossing(time, wave["ok"], wave["vdd"], 0.5, "rise")
     if measure.level_at(time, wave["resetb"], start) > 0.5 * measure.level_at(time, wave["vdd"], start):
         raise measure.MeasureError("RESETB was already high when OK rose")
+    rises = measure.crossings(time, np.asarray(wave["resetb"]) / np.asarray(wave["vdd"]), 0.5, "rise")
+    if len(rises) > 1:
+        raise measure.MeasureError(f"RESETB rose {len(rises)} times")
     return measure.ratio_crossing(time, wave["resetb"], wave["vdd"], 0.5, "rise", start) - start
 
 

@@ -121,6 +121,15 @@ def test_release_delay_from_ok_to_resetb():
     assert model.release_delay(wave) == pytest.approx(40e-6, abs=2e-9)
 
 
+def test_release_delay_fails_on_a_runt():
+    time = np.linspace(0, 100e-6, 100001)
+    vdd = np.full_like(time, 1.8)
+    runt = np.where((time > 42e-6) & (time < 43e-6), 1.8, 0.0) + edges(time, rise_at=60e-6, high=1.8)
+    wave = {"time": time, "vdd": vdd, "ok": edges(time, rise_at=2e-6, high=1.8), "resetb": runt}
+    with pytest.raises(MeasureError):
+        model.release_delay(wave)
+
+
 def test_release_delay_needs_resetb_low_then_high():
     time = np.linspace(0, 100e-6, 1001)
     vdd = np.full_like(time, 1.8)
