@@ -17,10 +17,15 @@ def main():
         setting = bench.Setting.from_environment(args.workdir)
         macro = bench.Macro(setting, "tempco")
         try:
+            # each temperature's operating points start Newton from a probe's at that temperature
             macro.set_temperature(TRIM_TEMP)
+            if TRIM_TEMP != setting.temp:
+                macro.rewarm()
             search = macro.search(bench.TARGET, resistance=100.0)
             at_trim = bench.threshold_at_rest(macro, search["code"])
             macro.set_temperature(setting.temp)
+            if TRIM_TEMP != setting.temp:
+                macro.rewarm()
             vfall = bench.threshold_at_rest(macro, search["code"], at_trim)
         finally:
             macro.close()

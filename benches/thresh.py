@@ -20,7 +20,9 @@ def main():
             # both thresholds from OK, so that the hysteresis is the comparator's in the macro
             vfall = bench.threshold_at_rest(macro, MID_CODE, signal="ok")
             # The rising window stays 15 mV inside code 31's falling threshold (4.7 % above
-            # code 16's), which presets OK low for each trial.
+            # code 16's), which presets OK low for each trial. Its operating points start with
+            # code 31 and OK low, so Newton starts there from now on.
+            macro.rewarm(vfall + 0.015, 31, ok_high=False)
             try:
                 vrise = macro.rising_threshold(MID_CODE, vfall + 0.015, vfall + 0.058)
             except measure.MeasureError:

@@ -30,6 +30,8 @@ def main():
         sys.exit(f"trim: {error}")
 
     reference = "not run on a mismatch sample" if best is None else str(best)
+    if macro.resettled:
+        reference += f" ({macro.resettled} sweep trials whose reset left OK low, tried again after a settled reset)"
     print(f"trim at {setting.corner}, {setting.temp:g} C, VDD held at {args.level:.3f} V: found code {found}, "
           f"exhaustive best {reference}")
     for code in sorted(at_rest):

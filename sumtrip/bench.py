@@ -3,6 +3,7 @@
 import glob
 import os
 import queue
+import re
 import subprocess
 import threading
 
@@ -54,6 +55,26 @@ BELOW = 0.075
 # 15 read as falling at 1.554 V; 3 us reads them right.
 SWEEP_RESET = 3e-6
 SWEEP_TRIAL = 3e-6
+# A trial whose reset left OK low cannot be read, and where OK stays low through it the code
+# is swept again after a settled reset: VDD lifted ABOVE the level with code 0 for LIFT, back
+# at the level over LIFT_FALL, then SETTLE at the level with code 0, so that the kick of the
+# 90 mV step down on VREF (4 % of it, some 22 mV when referred to VDD) has died away before
+# the trial: 40 us is over five time constants of the VREF filter (7.4 us at tt).
+LIFT = 2e-6
+LIFT_FALL = 1e-6
+SETTLE = 40e-6
+# Newton from the default start needs gmin stepping at each held level's operating point,
+# some 2,000 iterations and 1.5 to 2 s of the 2.5 s that a held level takes at tt. So each
+# session's deck starts Newton from a full nodeset: every node voltage of one operating point
+# found the slow way by a probe session on the same deck, with VDD at WARM_LEVEL and code 0
+# (OK high, bandgap valid, detector ready). From it an operating point with code 0 at a held
+# level takes some 10 iterations. A nodeset only starts Newton: the operating point is still a
+# solution of the whole circuit, and every preset is still checked. A rising trial starts
+# with code 31 and OK low, and still steps gmin from there.
+WARM_LEVEL = 1.70
+# ngspice's prompt, which echoes each command in pipe mode
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+WARM_NODES = 8
 LEAF_CELLS = ("sumtrip_bgr", "sumtrip_bias", "sumtrip_div", "sumtrip_cmp", "sumtrip_rdy", "sumtrip_dgl")
 
 # standalone corners, as the sign-off defines them: process, supply, temperature, resistors and capacitors
@@ -177,10 +198,18 @@ class Session:
 SAVED = ["vdd", "resetb", "ok", "tm", "tck", "tdo", "done", "preset", "sar4", "sar3", "sar2", "sar1", "sar0"]
 
 
-def macro_deck(setting, name):
-    """The macro with its pins driven as a tester would, written to the run folder."""
+def macro_deck(setting, name, nodeset=None, save=True):
+    """The macro with its pins driven as a tester would, written to the run folder.
+
+    With a nodeset file (warm_nodeset), Newton starts from it in place of the four nodes
+    below. Without save, ngspice keeps every node, as the probe for that file needs."""
     if not os.path.isfile(COSIM):
         raise SpiceError(f"{COSIM} is missing (make cosim)")
+    if nodeset is None:
+        start = ".nodeset v(xdut.vbg)=0.5 v(xdut.vref)=0.25 v(xdut.xbgr.bypass)=0 v(xdut.itc)=0"
+    else:
+        start = f"* every node from the probe's operating point (warm_nodeset)\n.include {nodeset}"
+    saved = f".save {' '.join(f'v({node})' for node in SAVED)}" if save else "* every node kept"
     trim_pins = "\n".join(
         f"Bbit{bit} tset{bit} 0 v = v(vdd) * v(code{bit})\n"
         f"Vcode{bit} code{bit} 0 pwl(0 0 1 0)\n"
@@ -202,7 +231,7 @@ Cload resetb 0 2p
 * solution, and a held level's operating point found the bandgap high (VBG 0.89 V) or the
 * detector not ready at some levels (a sample at ss_cold). Newton starts these nodes at
 * their running values; a held level whose preset still goes wrong is run from 0 V.
-.nodeset v(xdut.vbg)=0.5 v(xdut.vref)=0.25 v(xdut.xbgr.bypass)=0 v(xdut.itc)=0
+{start}
 
 * static trim pins at VDD level, set by Vcode
 {trim_pins}
@@ -227,13 +256,95 @@ adac [d7 d6 d5 d4 d3 d2 d1 d0] [done tdo preset sar4 sar3 sar2 sar1 sar0] dac
 Rdone done 0 1meg
 Rtdo tdo 0 1meg
 
-.save {' '.join(f'v({node})' for node in SAVED)}
+{saved}
 .end
 """
     path = os.path.join(setting.workdir, f"{name}.cir")
     with open(path, "w") as handle:
         handle.write(text)
     return path
+
+
+def warm_nodeset(setting, name, level=WARM_LEVEL, code=0, ok_high=True, temp=None):
+    """A .nodeset file of every node at one operating point: VDD at a level, a code, and OK
+    high (code 0 at WARM_LEVEL, the start of each session) or low (code 31 for rising trials).
+
+    A probe session on the deck without its .save finds the operating point as every held
+    level did before (four nodes set, gmin stepping). Returns the file's path, or None with
+    the reason in the probe's log where the probe cannot give a healthy start (operating
+    point lost, OK not in the state asked for, RESETB not with OK, VALID or RDY low); the
+    session then starts from the four nodes. A temperature other than the header's is set
+    for the probe as the session sets it (option temp)."""
+    tag = f"{name}_probe_{'high' if ok_high else 'low'}" + ("" if temp is None else f"_{temp:g}C")
+    probe = Session(macro_deck(setting, tag, save=False), setting.workdir, f"{tag}.log")
+    try:
+        if temp is not None:
+            probe.command(f"option temp={temp:g}")
+        probe.command("\n".join([f"alter vlevel dc = {level:.6f}"] +
+                                [f"alter @vcode{bit}[pwl] = [ 0 {(code >> bit) & 1} 1 {(code >> bit) & 1} ]"
+                                 for bit in range(5)]))
+        try:
+            retried(probe, "op")
+        except OperatingPointError as error:
+            probe.log.write(f"no warm start: {error}\n")
+            return None
+        nodes = operating_point(probe.command("print all"))
+        reason = unhealthy(nodes, ok_high)
+        if reason:
+            probe.log.write(f"no warm start: {reason}\n")
+            return None
+    finally:
+        probe.close()
+    path = os.path.join(setting.workdir, f"{tag}.spice")
+    with open(path, "w") as handle:
+        handle.write(nodeset_lines(nodes))
+    return path
+
+
+def operating_point(printed):
+    """Node voltages from ngspice's 'print all' after an operating point: {node: volts}.
+
+    Branch currents and device-internal nodes (names with '#') are left out, as are the
+    prompt lines that echo a command in pipe mode; a line of another form, or no node at
+    all, raises."""
+    nodes = {}
+    for line in printed.splitlines():
+        if not line.strip() or PROMPT.match(line):
+            continue
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=":
+            raise SpiceError(f"not a node voltage: '{line.strip()}'")
+        try:
+            value = float(parts[2])
+        except ValueError:
+            raise SpiceError(f"not a node voltage: '{line.strip()}'") from None
+        if "#" not in parts[0] and not np.isfinite(value):
+            raise SpiceError(f"not a node voltage: '{line.strip()}'")
+        if "#" not in parts[0]:
+            nodes[parts[0]] = value
+    if not nodes:
+        raise SpiceError("the operating point printed no node")
+    return nodes
+
+
+def unhealthy(nodes, ok_high=True):
+    """Why an operating point cannot start Newton for the trials, or '' where it can: VALID
+    and RDY high, OK and RESETB both high (ok_high) or both low, each against half of VDD."""
+    if "vdd" not in nodes:
+        return "no VDD in the operating point"
+    for node, high in (("xdut.valid", True), ("xdut.rdy", True), ("ok", ok_high), ("resetb", ok_high)):
+        if node not in nodes:
+            return f"no {node} in the operating point"
+        if (nodes[node] > 0.5 * nodes["vdd"]) != high:
+            return f"{node} at {nodes[node]:.3f} V with VDD at {nodes['vdd']:.3f} V, not {'high' if high else 'low'}"
+    return ""
+
+
+def nodeset_lines(nodes):
+    """.nodeset lines, WARM_NODES nodes a line."""
+    items = [f"v({node})={value:.6g}" for node, value in sorted(nodes.items())]
+    return "".join(".nodeset " + " ".join(items[index:index + WARM_NODES]) + "\n"
+                   for index in range(0, len(items), WARM_NODES))
 
 
 def powered_start(level, power_up, approach=None):
@@ -287,13 +398,35 @@ class Macro:
 
     def __init__(self, setting, name):
         self.setting = setting
-        self.session = Session(macro_deck(setting, name), setting.workdir, f"{name}.log")
+        self.name = name
+        self.starts = 1
+        self.session = Session(macro_deck(setting, name, warm_nodeset(setting, name)), setting.workdir,
+                               f"{name}.log")
         self.runs = 0
+        self.resettled = 0
         self.temperature = None
         self.code = None
 
     def close(self):
         self.session.close()
+
+    def rewarm(self, level=WARM_LEVEL, code=0, ok_high=True):
+        """The session started again, Newton now starting from an operating point at a level
+        with a code (warm_nodeset), where most trials to come start: code 31 and OK low for
+        rising trials, or code 0 and OK high at another temperature. The deck and its header
+        are the same, and a new ngspice draws the same mismatch sample from the header's seed;
+        the probe and the new session are set to the session's temperature. Returns False, and
+        keeps the session, where the probe gives no healthy start."""
+        nodeset = warm_nodeset(self.setting, self.name, level, code, ok_high, self.temperature)
+        if nodeset is None:
+            return False
+        self.session.close()
+        self.starts += 1
+        self.session = Session(macro_deck(self.setting, self.name, nodeset), self.setting.workdir,
+                               f"{self.name}.{self.starts}.log")
+        if self.temperature is not None:
+            self.session.command(f"option temp={self.temperature:g}")
+        return True
 
     def set_code(self, code):
         self.code = code
@@ -502,7 +635,11 @@ class Macro:
         """Every code tried once with VDD held at a level: True where OK fell, so where the
         code's falling threshold lies above the level.
 
-        Before each trial, code 0 brings OK back up, as the search's preset does."""
+        Before each trial, code 0 brings OK back up, as the search's preset does. Where it
+        did not (code 0's rising threshold above the level, as when a fault reorders the
+        taps) and OK stayed low through the trial, the code is tried again after a settled
+        reset (settled_sweep). The first sweep's order is kept, so a design whose resets all
+        work is swept as before."""
         def run(start, power_up):
             ends = self._sweep_codes(start)
             self.supply(level, powered_start(level, power_up) + [(start, level)], resistance)
@@ -511,7 +648,47 @@ class Macro:
 
         wave, ends = self.powered(2e-6, run)
         self.reset()
-        return sweep_classes(wave, ends)
+        classes = sweep_classes(wave, ends)
+        unread = unread_trials(classes, sweep_starts(wave, ends))
+        if unread:
+            self.resettled += len(unread)
+            again = self.settled_sweep(level, unread, resistance)
+            for code in unread:
+                classes[code] = again[code]
+        return classes
+
+    def settled_sweep(self, level, codes, resistance=100.0):
+        """Some codes tried once each at a held level, each after a settled reset (LIFT,
+        LIFT_FALL, SETTLE): {code: True where OK fell}. A trial whose reset still left OK low
+        (code 0's falling threshold above the level too) and in which OK stayed low is read as
+        True, as the plain sweep reads it, so the exhaustive best measures that code at rest."""
+        def run(start, power_up):
+            points, ends = self._settled_codes(level, start, codes)
+            self.supply(level, powered_start(level, power_up) + points, resistance)
+            self.test_pins()
+            return self.transient(ends[-1] + 0.1e-6, REST_STEP), ends
+
+        wave, ends = self.powered(2e-6, run)
+        self.reset()
+        time = wave["time"]
+        fell = [measure.level_at(time, wave["ok"], end) < 0.5 * measure.level_at(time, wave["vdd"], end)
+                for end in ends]
+        return dict(zip(codes, fell))
+
+    def _settled_codes(self, level, start, codes):
+        """VDD points and code steps of a settled sweep; returns the VDD points and the trials' ends."""
+        slot = LIFT + LIFT_FALL + SETTLE + SWEEP_TRIAL
+        points, times, steps, ends = [], [0.0], [0], []
+        for index, code in enumerate(codes):
+            begin = start + index * slot
+            trial = begin + LIFT + LIFT_FALL + SETTLE
+            points += [(begin, level), (begin + 0.2e-6, level + ABOVE), (begin + LIFT, level + ABOVE),
+                       (begin + LIFT + LIFT_FALL, level)]
+            times += [begin, trial]
+            steps += [0, code]
+            ends.append(trial + SWEEP_TRIAL)
+        self._code_steps(times, steps)
+        return points, ends
 
     def reset(self):
         """ngspice's reset, with the temperature set again.
@@ -532,6 +709,11 @@ class Macro:
             times += [trial - SWEEP_RESET, trial]
             codes += [0, code]
             ends.append(trial + SWEEP_TRIAL)
+        self._code_steps(times, codes)
+        return ends
+
+    def _code_steps(self, times, codes):
+        """The code pins as steps with 10 ns edges: codes[i] from times[i] on."""
         lines = []
         for bit in range(5):
             points = []
@@ -543,7 +725,6 @@ class Macro:
                 points.append(f"{time:g} {value}")
             lines.append(f"alter @vcode{bit}[pwl] = [ {' '.join(points)} ]")
         self.session.command("\n".join(lines))
-        return ends
 
 
 def sweep_classes(wave, ends):
@@ -553,6 +734,24 @@ def sweep_classes(wave, ends):
     time = wave["time"]
     return [measure.level_at(time, wave["ok"], end) < 0.5 * measure.level_at(time, wave["vdd"], end)
             for end in ends]
+
+
+def sweep_starts(wave, ends, trial=SWEEP_TRIAL):
+    """True for each trial that OK started high, read where its reset ends."""
+    if len(ends) != 32:
+        raise measure.MeasureError(f"a sweep has 32 trials, not {len(ends)}")
+    time = wave["time"]
+    return [measure.level_at(time, wave["ok"], end - trial) > 0.5 * measure.level_at(time, wave["vdd"], end - trial)
+            for end in ends]
+
+
+def unread_trials(classes, starts):
+    """Codes whose trial cannot be read: OK low before the trial and still low after it. A
+    trial in which a low OK rose is read (the code's rising threshold, so its falling one too,
+    lies below the level)."""
+    if len(classes) != 32 or len(starts) != 32:
+        raise measure.MeasureError("a sweep gives 32 codes")
+    return [code for code in range(32) if classes[code] and not starts[code]]
 
 
 def bracketed_best(at_rest, target):
@@ -647,23 +846,35 @@ def exhaustive_best(macro, target=TARGET, spread=6e-3, widest=0.08):
 
     Two sweeps at the target less and plus a spread a little wider than a code step place
     every code below, between or above them, without leaning on equal code steps. The codes
-    between are measured at rest. Where none lie between, the spread doubles; where every
+    between are measured at rest. Where none lie between, both sweeps move out to twice their
+    distance from the target; where those measured all lie above (below) the target, only
+    the lower (upper) sweep moves out, and no code is measured at rest twice. Where every
     code lies above (below) the widest, code 0 (31) is the end of the range."""
+    below = above = spread
+    low = macro.code_sweep(target - below)
+    high = macro.code_sweep(target + above)
+    at_rest = {}
     while True:
-        low = macro.code_sweep(target - spread)
-        high = macro.code_sweep(target + spread)
-        near = near_codes(low, high)
-        if near:
-            # The sweeps place each near code within the spread. A code a few millivolts above
-            # the upper sweep can read as near too, because its decision there is slow.
-            at_rest = {code: threshold_at_rest(macro, code, target + 1.8e-3, spread + 2.2e-3) for code in near}
+        # The sweeps place each near code within the spread. A code a few millivolts above
+        # the upper sweep can read as near too, because its decision there is slow.
+        for code in near_codes(low, high):
+            if code not in at_rest:
+                at_rest[code] = threshold_at_rest(macro, code, target + 1.8e-3, max(below, above) + 2.2e-3)
+        if at_rest:
             try:
                 return bracketed_best(at_rest, target), (low, high), at_rest
             except measure.MeasureError:
                 pass
-        if spread * 2 > widest:
+        lower = not any(value <= target for value in at_rest.values())
+        upper = not any(value > target for value in at_rest.values())
+        if (lower and below * 2 > widest) or (upper and above * 2 > widest):
             break
-        spread *= 2
+        if lower:
+            below *= 2
+            low = macro.code_sweep(target - below)
+        if upper:
+            above *= 2
+            high = macro.code_sweep(target + above)
     if all(high) or not any(low):
         end = 0 if all(high) else 31
         return end, (low, high), {end: threshold_at_rest(macro, end)}

@@ -326,6 +326,71 @@ def test_sweep_classes_read_ok_at_each_trial_end():
         bench.sweep_classes(wave, ends[:-1])
 
 
+def test_sweep_starts_read_ok_where_each_reset_ends():
+    time = np.linspace(0, 32e-6, 3201)
+    ends = [1e-6 * (code + 0.9) for code in range(32)]
+    # OK low from 10.7 us on: code 10's trial falls, and the resets before codes 11 to 31 leave it low
+    ok = np.where(time < 10.7e-6, 1.56, 0.0)
+    wave = {"time": time, "ok": ok, "vdd": np.full_like(time, 1.56)}
+    starts = bench.sweep_starts(wave, ends, trial=0.4e-6)
+    assert starts == [code <= 10 for code in range(32)]
+    with pytest.raises(MeasureError):
+        bench.sweep_starts(wave, ends[:-1])
+
+
+def test_unread_trials_are_those_that_started_and_ended_low():
+    classes = [code >= 10 for code in range(32)]
+    starts = [code <= 10 or code == 20 for code in range(32)]
+    # code 12 started low and rose: read, and read as below the level
+    classes[12] = False
+    unread = bench.unread_trials(classes, starts)
+    assert unread == [code for code in range(11, 32) if code not in (12, 20)]
+    assert bench.unread_trials(classes, [True] * 32) == []
+    with pytest.raises(MeasureError):
+        bench.unread_trials(classes[:31], starts)
+
+
+class RecordingSession:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return ""
+
+
+def pwl_at(command, time):
+    """Value of an alter'd PWL at a time, stepwise between its points."""
+    values = [float(item) for item in command.split("= [")[1].split("]")[0].split()]
+    pairs = list(zip(values[0::2], values[1::2]))
+    return np.interp(time, [pair[0] for pair in pairs], [pair[1] for pair in pairs])
+
+
+def test_settled_sweep_lifts_vdd_with_code_0_and_settles_before_each_trial():
+    macro = bench.Macro.__new__(bench.Macro)
+    macro.session = RecordingSession()
+    codes = [11, 20, 31]
+    points, ends = macro._settled_codes(1.554, 2e-6, codes)
+    lines = macro.session.commands[0].splitlines()
+    slot = bench.LIFT + bench.LIFT_FALL + bench.SETTLE + bench.SWEEP_TRIAL
+    assert ends == pytest.approx([2e-6 + (index + 1) * slot for index in range(3)])
+    vdd = ([pair[0] for pair in points], [pair[1] for pair in points])
+
+    def code_at(time):
+        return sum(int(round(pwl_at(lines[bit], time))) << bit for bit in range(5))
+
+    for index, code in enumerate(codes):
+        begin = 2e-6 + index * slot
+        trial = ends[index] - bench.SWEEP_TRIAL
+        # lifted with code 0, back at the level with code 0 through the settling, then the code
+        assert np.interp(begin + 1e-6, *vdd) == pytest.approx(1.554 + bench.ABOVE)
+        assert code_at(begin + 1e-6) == 0
+        assert np.interp(trial - bench.SETTLE + 1e-9, *vdd) == pytest.approx(1.554)
+        assert code_at(trial - 1e-6) == 0
+        assert code_at(trial + 1e-6) == code
+        assert np.interp(trial + 1e-6, *vdd, right=1.554) == pytest.approx(1.554)
+
+
 class SweptMacro:
     """A macro whose code c falls at a given threshold; the sweep may misread codes."""
 
@@ -371,7 +436,20 @@ def test_exhaustive_best_widens_past_a_misread_sweep():
     macro = SweptMacro(TAPS, misread={16})
     best, _, at_rest = bench.exhaustive_best(macro, 1.560)
     assert best == 15
-    assert len(macro.sweeps) == 4
+    # code 15 alone lies between, below the target, so only the upper sweep moves out
+    assert macro.sweeps == pytest.approx([1.554, 1.566, 1.572])
+
+
+def test_exhaustive_best_measures_each_code_at_rest_once():
+    # code 15 (1.5586 V) misread as below every level: at a spread of 6 mV only code 16 lies
+    # between, above the target; code 16 is not measured again
+    macro = SweptMacro(TAPS, misread={15})
+    best, _, at_rest = bench.exhaustive_best(macro, 1.560)
+    assert best == 16
+    # code 16 alone lies between, above the target, so only the lower sweep moves out
+    assert macro.sweeps == pytest.approx([1.554, 1.566, 1.548])
+    assert macro.measured == [16, 13, 14]
+    assert sorted(at_rest) == [13, 14, 16]
 
 
 @pytest.mark.parametrize("shift, end", [(0.2, 0), (-0.2, 31)])
@@ -489,3 +567,69 @@ def test_reset_sets_the_temperature_again(tmp_path):
     macro.set_temperature(-40.0)
     macro.reset()
     assert macro.session.commands[-2:] == ["reset", "option temp=-40"]
+
+
+# the warm start: every node of a probe's operating point as a nodeset
+
+PRINTED = """ngspice 3064 -> print all
+ok = 1.699988e+00
+resetb = 1.699988e+00
+vdd = 1.699988e+00
+vlevel#branch = -1.176000e-05
+m.xdut.xbgr.xmcd.msky130_fd_pr__nfet_01v8#body = 3.000000e-01
+xdut.valid = 1.699988e+00
+xdut.rdy = 1.699988e+00
+xdut.vbg = 4.999175e-01
+"""
+
+
+def test_operating_point_keeps_nodes_and_leaves_out_branches_and_device_nodes():
+    nodes = bench.operating_point(PRINTED)
+    assert nodes == {"ok": 1.699988, "resetb": 1.699988, "vdd": 1.699988, "xdut.valid": 1.699988,
+                     "xdut.rdy": 1.699988, "xdut.vbg": 0.4999175}
+
+
+@pytest.mark.parametrize("printed", [PRINTED + "xdut.vref = oops\n", PRINTED + "Error: no such vector\n",
+                                     PRINTED + "xdut.vref = nan\n", "ngspice 1 -> print all\n", ""])
+def test_operating_point_garbled_or_empty_fails(printed):
+    with pytest.raises(bench.SpiceError):
+        bench.operating_point(printed)
+
+
+def test_unhealthy_in_each_state():
+    high = bench.operating_point(PRINTED)
+    assert bench.unhealthy(high) == ""
+    assert "ok" in bench.unhealthy(high, ok_high=False)
+    low = dict(high, ok=3e-9, resetb=5e-10)
+    assert bench.unhealthy(low, ok_high=False) == ""
+    assert "ok" in bench.unhealthy(low)
+    # RESETB must follow OK, VALID and RDY must be high in either state
+    assert "resetb" in bench.unhealthy(dict(low, resetb=1.7), ok_high=False)
+    assert "resetb" in bench.unhealthy(dict(high, resetb=0.0))
+    assert "xdut.valid" in bench.unhealthy(dict(high, **{"xdut.valid": 0.2}))
+    assert "xdut.rdy" in bench.unhealthy(dict(low, **{"xdut.rdy": 0.2}), ok_high=False)
+    # half of VDD is the line: 0.84 V is low at 1.7 V and high at 1.6 V
+    assert "ok" in bench.unhealthy(dict(high, ok=0.84))
+    assert bench.unhealthy(dict(high, ok=0.84, vdd=1.6)) == ""
+    assert "no VDD" in bench.unhealthy({key: value for key, value in high.items() if key != "vdd"})
+    assert "xdut.rdy" in bench.unhealthy({key: value for key, value in high.items() if key != "xdut.rdy"})
+
+
+def test_nodeset_lines_eight_nodes_a_line_in_name_order():
+    nodes = {f"n{index:02d}": index * 0.1 for index in range(10, 0, -1)}
+    lines = bench.nodeset_lines(nodes).splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith(".nodeset v(n01)=0.1 v(n02)=0.2")
+    assert lines[0].count("v(") == 8
+    assert lines[1] == ".nodeset v(n09)=0.9 v(n10)=1"
+
+
+def test_macro_deck_with_a_nodeset_and_without_save(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "COSIM", str(tmp_path / "cosim.so"))
+    (tmp_path / "cosim.so").write_text("")
+    setting = bench.Setting(str(tmp_path / "h"), str(tmp_path / "n"), str(tmp_path), "tt", 27.0, 1.8)
+    plain = open(bench.macro_deck(setting, "plain")).read()
+    assert ".nodeset v(xdut.vbg)=0.5" in plain and ".save v(vdd)" in plain
+    warm = open(bench.macro_deck(setting, "warm", nodeset="/x/warm.spice", save=False)).read()
+    assert ".include /x/warm.spice" in warm
+    assert ".nodeset" not in warm and ".save" not in warm
