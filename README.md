@@ -35,7 +35,7 @@ whole-macro bench simulates them from their extracted layouts.
 
 ## Results
 
-Figures from the sign-off run in `.ci/run` on a clean clone of commit 51e1941, at the tt,
+Figures from the sign-off run in `.ci/run` on a clean clone of commit a7e6997, at the tt,
 ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners, with the comparator,
 bias generator and ready detector simulated from their extracted layouts and the other
 blocks from their schematics. The whole table, with every row's limit and status, is in
@@ -67,8 +67,8 @@ The whole macro ends in SIGNOFF PASS, with the planted faults tap_bit_swap,
 no_fast_discharge and keep_on_trip caught. The drawn core (signoff/sumtrip_core.toml)
 passes LVS, extraction, core_hysteresis and short_drain_ring, and its DRC stays open only
 on Magic's poly.11 markers at the bends of the ring gates (listed in signoff/pending with
-the reason), so it ends in SIGNOFF OPEN. The same CI run took 35 minutes on 8 cores,
-against a plan of about 30 (see doc/results.rst).
+the reason), so it ends in SIGNOFF OPEN. The same CI run took 26 minutes on 8 cores,
+within the plan of about 30 (see doc/results.rst).
 
 ## Pins
 
