@@ -70,7 +70,8 @@ SETTLE = 40e-6
 # (OK high, bandgap valid, detector ready). From it an operating point with code 0 at a held
 # level takes some 10 iterations. A nodeset only starts Newton: the operating point is still a
 # solution of the whole circuit, and every preset is still checked. A rising trial starts
-# with code 31 and OK low, and still steps gmin from there.
+# with code 31 and OK low, and steps gmin from this nodeset, unless the session is started
+# again from a probe in that state (Macro.rewarm, as the thresh bench does).
 WARM_LEVEL = 1.70
 # ngspice's prompt, which echoes each command in pipe mode
 PROMPT = re.compile(r"^ngspice \d+ -> ")
