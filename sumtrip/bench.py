@@ -906,8 +906,17 @@ def power_cycle(macro, ramp=100e-6, top=1.8, low=1.45):
     macro.set_code(16)
     macro.supply(0.0, [(0, 0), (ramp, top), (step, top), (step + 1e-6, low), (recover, low),
                        (recover + 1e-6, top)])
-    wave = macro.transient(stop, 50e-9)
+    return read_power_cycle(macro.transient(stop, 50e-9), step, recover)
+
+
+def read_power_cycle(wave, step, recover):
+    """Release, assertion after the step down, and release after recovery, from a power
+    cycle's waveforms. RESETB must rise through half of VDD twice, once for each release: a
+    third rise is a runt, and fails the reading."""
     time, vdd, resetb = wave["time"], wave["vdd"], wave["resetb"]
+    rises = measure.ratio_crossings(time, resetb, vdd, 0.5, "rise")
+    if len(rises) != 2:
+        raise measure.MeasureError(f"RESETB rose through half of VDD {len(rises)} times in the power cycle, not twice")
     released = measure.ratio_crossing(time, resetb, vdd, 0.5, "rise")
     asserted = measure.assert_delay(time[time <= recover], vdd[time <= recover], resetb[time <= recover],
                                     step, hold=recover - step - 1e-6)

@@ -49,6 +49,13 @@ def first_crossing(time, value, level, edge, after=None):
     return float(times[0])
 
 
+def ratio_crossings(time, value, reference, fraction, edge="both"):
+    """Every time value crosses a fraction of a moving reference (RESETB against VDD)."""
+    time, value = _waveform(time, value)
+    _, reference = _waveform(time, reference)
+    return crossings(time, value - fraction * reference, 0.0, edge)
+
+
 def ratio_crossing(time, value, reference, fraction, edge, after=None):
     """First time value crosses a fraction of a moving reference (RESETB against VDD)."""
     time, value = _waveform(time, value)

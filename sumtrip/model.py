@@ -192,7 +192,7 @@ def release_delay(wave):
     start = measure.ratio_crossing(time, wave["ok"], wave["vdd"], 0.5, "rise")
     if measure.level_at(time, wave["resetb"], start) > 0.5 * measure.level_at(time, wave["vdd"], start):
         raise measure.MeasureError("RESETB was already high when OK rose")
-    rises = measure.crossings(time, np.asarray(wave["resetb"]) / np.asarray(wave["vdd"]), 0.5, "rise")
+    rises = measure.ratio_crossings(time, wave["resetb"], wave["vdd"], 0.5, "rise")
     if len(rises) > 1:
         raise measure.MeasureError(f"RESETB rose {len(rises)} times")
     return measure.ratio_crossing(time, wave["resetb"], wave["vdd"], 0.5, "rise", start) - start

@@ -633,3 +633,29 @@ def test_macro_deck_with_a_nodeset_and_without_save(tmp_path, monkeypatch):
     warm = open(bench.macro_deck(setting, "warm", nodeset="/x/warm.spice", save=False)).read()
     assert ".include /x/warm.spice" in warm
     assert ".nodeset" not in warm and ".save" not in warm
+
+
+# the power cycle of the typ bench: two releases, and a runt fails
+
+def power_cycle_wave(runt_at=None):
+    """VDD up to 1.8 V by 100 us, down to 1.45 V from 220 to 260 us; RESETB released at 130 us,
+    asserted 1 us after the step, released again at 300 us."""
+    time = np.linspace(0, 370e-6, 37001)
+    vdd = np.interp(time, [0, 100e-6, 220e-6, 221e-6, 260e-6, 261e-6, 370e-6], [0, 1.8, 1.8, 1.45, 1.45, 1.8, 1.8])
+    high = ((time > 130e-6) & (time < 222e-6)) | (time > 300e-6)
+    if runt_at is not None:
+        high |= (time > runt_at) & (time < runt_at + 1e-6)
+    return {"time": time, "vdd": vdd, "resetb": np.where(high, vdd, 0.0)}
+
+
+def test_read_power_cycle_known_answer():
+    cycle = bench.read_power_cycle(power_cycle_wave(), 220e-6, 260e-6)
+    assert cycle["released_us"] == pytest.approx(130, abs=0.02)
+    assert cycle["assert_us"] == pytest.approx(2, abs=0.05)
+    assert cycle["release_after_brownout_us"] == pytest.approx(40, abs=0.02)
+
+
+@pytest.mark.parametrize("runt_at", [60e-6, 240e-6, 280e-6])
+def test_read_power_cycle_fails_on_a_runt(runt_at):
+    with pytest.raises(MeasureError, match="3 times"):
+        bench.read_power_cycle(power_cycle_wave(runt_at), 220e-6, 260e-6)

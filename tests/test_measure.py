@@ -45,6 +45,20 @@ def test_garbled_waveform_fails():
         measure.crossings([0, 1], [0, 1], 0.5, "up")
 
 
+def test_ratio_crossings_follow_a_moving_reference():
+    # RESETB at 0.6 V with VDD ramping 0 to 1.8 V: above half of VDD until 0.667 us, and a
+    # pulse to VDD from 1.5 to 1.6 us gives one more rise and fall
+    time = np.linspace(0, 2e-6, 20001)
+    vdd = np.clip(time / 1e-6 * 1.8, 0, 1.8)
+    resetb = np.where((time > 1.5e-6) & (time < 1.6e-6), vdd, 0.6)
+    falls = measure.ratio_crossings(time, resetb, vdd, 0.5, "fall")
+    rises = measure.ratio_crossings(time, resetb, vdd, 0.5, "rise")
+    assert falls == pytest.approx([0.6667e-6, 1.6e-6], abs=2e-9)
+    assert rises == pytest.approx([1.5e-6], abs=2e-9)
+    with pytest.raises(MeasureError):
+        measure.ratio_crossings(time, resetb[:-1], vdd, 0.5)
+
+
 # delays
 
 def test_release_delay_is_from_threshold_to_half_vdd():
