@@ -266,6 +266,11 @@ Rtdo tdo 0 1meg
     return path
 
 
+def static_code(code):
+    """The commands that hold the code pins at a code from the start."""
+    return "\n".join(f"alter @vcode{bit}[pwl] = [ 0 {(code >> bit) & 1} 1 {(code >> bit) & 1} ]" for bit in range(5))
+
+
 def warm_nodeset(setting, name, level=WARM_LEVEL, code=0, ok_high=True, temp=None):
     """A .nodeset file of every node at one operating point: VDD at a level, a code, and OK
     high (code 0 at WARM_LEVEL, the start of each session) or low (code 31 for rising trials).
@@ -281,9 +286,7 @@ def warm_nodeset(setting, name, level=WARM_LEVEL, code=0, ok_high=True, temp=Non
     try:
         if temp is not None:
             probe.command(f"option temp={temp:g}")
-        probe.command("\n".join([f"alter vlevel dc = {level:.6f}"] +
-                                [f"alter @vcode{bit}[pwl] = [ 0 {(code >> bit) & 1} 1 {(code >> bit) & 1} ]"
-                                 for bit in range(5)]))
+        probe.command(f"alter vlevel dc = {level:.6f}\n{static_code(code)}")
         try:
             retried(probe, "op")
         except OperatingPointError as error:
@@ -319,10 +322,11 @@ def operating_point(printed):
             value = float(parts[2])
         except ValueError:
             raise SpiceError(f"not a node voltage: '{line.strip()}'") from None
-        if "#" not in parts[0] and not np.isfinite(value):
+        if "#" in parts[0]:
+            continue
+        if not np.isfinite(value):
             raise SpiceError(f"not a node voltage: '{line.strip()}'")
-        if "#" not in parts[0]:
-            nodes[parts[0]] = value
+        nodes[parts[0]] = value
     if not nodes:
         raise SpiceError("the operating point printed no node")
     return nodes
@@ -400,13 +404,14 @@ class Macro:
     def __init__(self, setting, name):
         self.setting = setting
         self.name = name
-        self.starts = 1
-        self.session = Session(macro_deck(setting, name, warm_nodeset(setting, name)), setting.workdir,
-                               f"{name}.log")
         self.runs = 0
         self.resettled = 0
         self.temperature = None
         self.code = None
+        self.starts = 0
+        self.nodesets = {}
+        self.session = None
+        self._start(self._nodeset(WARM_LEVEL, 0, True))
 
     def close(self):
         self.session.close()
@@ -418,21 +423,33 @@ class Macro:
         are the same, and a new ngspice draws the same mismatch sample from the header's seed;
         the probe and the new session are set to the session's temperature. Returns False, and
         keeps the session, where the probe gives no healthy start."""
-        nodeset = warm_nodeset(self.setting, self.name, level, code, ok_high, self.temperature)
+        nodeset = self._nodeset(level, code, ok_high)
         if nodeset is None:
             return False
         self.session.close()
+        self._start(nodeset)
+        return True
+
+    def _nodeset(self, level, code, ok_high):
+        """warm_nodeset at the session's temperature, probed once for each start and temperature."""
+        temp = self.setting.temp if self.temperature is None else self.temperature
+        key = (level, code, ok_high, temp)
+        if key not in self.nodesets:
+            self.nodesets[key] = warm_nodeset(self.setting, self.name, level, code, ok_high, self.temperature)
+        return self.nodesets[key]
+
+    def _start(self, nodeset):
+        """A new ngspice on the macro deck, Newton starting from a nodeset file (or the four
+        nodes where it is None), set to the session's temperature."""
         self.starts += 1
-        self.session = Session(macro_deck(self.setting, self.name, nodeset), self.setting.workdir,
-                               f"{self.name}.{self.starts}.log")
+        log = f"{self.name}.log" if self.starts == 1 else f"{self.name}.{self.starts}.log"
+        self.session = Session(macro_deck(self.setting, self.name, nodeset), self.setting.workdir, log)
         if self.temperature is not None:
             self.session.command(f"option temp={self.temperature:g}")
-        return True
 
     def set_code(self, code):
         self.code = code
-        lines = [f"alter @vcode{bit}[pwl] = [ 0 {(code >> bit) & 1} 1 {(code >> bit) & 1} ]" for bit in range(5)]
-        self.session.command("\n".join(lines))
+        self.session.command(static_code(code))
 
     def transient(self, stop, step=10e-9):
         """One transient; returns the saved waveforms.
@@ -671,10 +688,7 @@ class Macro:
 
         wave, ends = self.powered(2e-6, run)
         self.reset()
-        time = wave["time"]
-        fell = [measure.level_at(time, wave["ok"], end) < 0.5 * measure.level_at(time, wave["vdd"], end)
-                for end in ends]
-        return dict(zip(codes, fell))
+        return dict(zip(codes, ok_low_at(wave, ends)))
 
     def _settled_codes(self, level, start, codes):
         """VDD points and code steps of a settled sweep; returns the VDD points and the trials' ends."""
@@ -732,9 +746,14 @@ def sweep_classes(wave, ends):
     """True for each trial whose OK is low at its end."""
     if len(ends) != 32:
         raise measure.MeasureError(f"a sweep has 32 trials, not {len(ends)}")
+    return ok_low_at(wave, ends)
+
+
+def ok_low_at(wave, times):
+    """True at each time where OK is below half of VDD."""
     time = wave["time"]
-    return [measure.level_at(time, wave["ok"], end) < 0.5 * measure.level_at(time, wave["vdd"], end)
-            for end in ends]
+    return [measure.level_at(time, wave["ok"], when) < 0.5 * measure.level_at(time, wave["vdd"], when)
+            for when in times]
 
 
 def sweep_starts(wave, ends, trial=SWEEP_TRIAL):

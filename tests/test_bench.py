@@ -659,3 +659,34 @@ def test_read_power_cycle_known_answer():
 def test_read_power_cycle_fails_on_a_runt(runt_at):
     with pytest.raises(MeasureError, match="3 times"):
         bench.read_power_cycle(power_cycle_wave(runt_at), 220e-6, 260e-6)
+
+
+def test_each_start_and_temperature_is_probed_once(tmp_path, monkeypatch):
+    probes, decks = [], []
+
+    def probe(setting, name, level, code, ok_high, temp=None):
+        probes.append((level, code, ok_high, temp))
+        return f"{name}_{len(probes)}.spice"
+
+    class StartedSession(RecordingSession):
+        def __init__(self, deck, workdir, log_name):
+            super().__init__()
+            decks.append((deck, log_name))
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(bench, "warm_nodeset", probe)
+    monkeypatch.setattr(bench, "macro_deck", lambda setting, name, nodeset: nodeset)
+    monkeypatch.setattr(bench, "Session", StartedSession)
+    setting = bench.Setting(str(tmp_path / "h"), str(tmp_path / "n"), str(tmp_path), "ss_cold", -40.0, 1.62)
+    macro = bench.Macro(setting, "tempco")
+    macro.set_temperature(27.0)
+    assert macro.rewarm()
+    macro.set_temperature(-40.0)
+    assert macro.rewarm()
+    # the header's -40 C start is used again, not probed again; 27 C has its own probe
+    assert probes == [(bench.WARM_LEVEL, 0, True, None), (bench.WARM_LEVEL, 0, True, 27.0)]
+    assert decks == [("tempco_1.spice", "tempco.log"), ("tempco_2.spice", "tempco.2.log"),
+                     ("tempco_1.spice", "tempco.3.log")]
+    assert macro.session.commands == ["option temp=-40"]
