@@ -64,7 +64,7 @@ Findings on the plan
      - The model's threshold is read at the code that the transistors found.
      - model bench at every corner: the model's own search and the transistors' found the
        same code (15, 14 and 18), and the model's threshold at that code lies 0.28 to
-       0.47 mV above the transistors' at rest (the clean-clone CI of commit a7e6997)
+       0.47 mV above the transistors' at rest (the clean-clone CI of commit f0fa39e)
    * - 7
      - Release budget. The 1 us ramp at ss_cold starts the timer late and the MIM
        spread is 12 %, giving up to 80 us; the 1 ms ramp at ff_hot releases at 1.64 V,

@@ -35,7 +35,7 @@ whole-macro bench simulates them from their extracted layouts.
 
 ## Results
 
-Figures from the sign-off run in `.ci/run` on a clean clone of commit a7e6997, at the tt,
+Figures from the sign-off run in `.ci/run` on a clean clone of commit f0fa39e, at the tt,
 ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners, with the comparator,
 bias generator and ready detector simulated from their extracted layouts and the other
 blocks from their schematics. The whole table, with every row's limit and status, is in
